@@ -1,0 +1,60 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+ENGINE := build/rtl/pitram_cal.vvp
+RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
+
+.PHONY: all engine generated sizing test pytest signoff typical calibrate-lowered cpu-time clean
+
+# WHOLE MACRO AT TYPICAL
+all: engine
+	$(SIGNOFF) sim signoff/pitram.toml function calibrate --corner tt --out build/typical -j 2
+
+# ENGINE
+engine: $(ENGINE)
+
+$(ENGINE): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s pitram_cal_cosim -o $@ $(RTL)
+
+# GENERATED SOURCES
+generated:
+	$(PYTHON) cells/make_array.py
+	$(PYTHON) benches/make_stimulus.py
+
+sizing:
+	$(PYTHON) sizing/sweep.py
+
+# TESTS
+test: engine pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: engine
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# RECORDED RUNS
+# The weak cell of the calibrate row has a raised pull-down threshold. This run lowers the opposite
+# pull-down instead, a cell that flips on a read while its read current stays normal.
+calibrate-lowered: engine
+	mkdir -p build/recorded/calibrate-lowered
+	$(SIGNOFF) sim signoff/pitram.toml calibrate --corner tt --out build/recorded/calibrate-lowered \
+		-D calibrate_args="--device XPDR --sign -"
+
+cpu-time: engine
+	@for corner in tt ss; do \
+		start=$$(date +%s); \
+		$(SIGNOFF) sim signoff/pitram.toml calibrate --corner $$corner --out build/cpu-time/$$corner -j 1 >/dev/null; \
+		echo "calibrate at $$corner: $$(( $$(date +%s) - start )) s on one thread"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+Read access of the PITRAM core with every partition on VDDL, Q swinging both ways
+.include cells/pitram_core.sp
+.include benches/read_stimulus.inc
+.option klu method=gear
+
+* SUPPLIES
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vdd - vddl_drop}
+VBENCH vbench 0 {vdd}
+
+* PIN DRIVERS
+* The engine's ports are held low, so the pins own the core. SELH = 0000 puts every partition on VDDL.
+VCLK pin_clk 0 pulse(0 {vdd} 4.975n 50p 50p 4.95n 10n)
+.include benches/pin_buffers.inc
+VSELH selh_pin 0 0
+XBSELH0 selh0 selh_pin vbench 0 sg13g2_buf_2
+XBSELH1 selh1 selh_pin vbench 0 sg13g2_buf_2
+XBSELH2 selh2 selh_pin vbench 0 sg13g2_buf_2
+XBSELH3 selh3 selh_pin vbench 0 sg13g2_buf_2
+
+* CORE
+.include benches/core_dut.inc
+
+* Q LOADS
+.include benches/q_loads.inc
+
+.save v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.vvdd0) v(xdut.vvdd1) v(xdut.vvdd2) v(xdut.vvdd3) v(vddl)
+
+.control
+tran 10p $&t_stop 0 0.2n
+set wr_singlescale
+set wr_vecnames
+wrdata access.txt v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
+* RAILS DURING THE READS
+* Partition 1 holds the ones and partition 2 the zeros.
+meas tran vvdd0_v find v(xdut.vvdd0) at=$&t_stop
+meas tran vvdd1_v find v(xdut.vvdd1) at=$&t_stop
+meas tran vvdd2_v find v(xdut.vvdd2) at=$&t_stop
+meas tran vvdd3_v find v(xdut.vvdd3) at=$&t_stop
+meas tran vvdd1_low min v(xdut.vvdd1) from=30n to=$&t_stop
+meas tran vvdd2_low min v(xdut.vvdd2) from=30n to=$&t_stop
+meas tran vddl_v find v(vddl) at=$&t_stop
+let vvdd_low = vvdd1_low
+if vvdd2_low lt vvdd_low
+  let vvdd_low = vvdd2_low
+end
+let vvdd_droop_mv = 1000 * (vddl_v - vvdd_low)
+print vvdd_droop_mv
+.endc
+.end

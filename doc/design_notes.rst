@@ -1,0 +1,56 @@
+Design notes
+============
+
+Each entry is a design failure met on the way to the first working macro, with its cause and its fix. All
+runs were schematic simulations at the typical corner unless the entry says otherwise.
+
+Bitcell
+-------
+
+- **Write margin short in the cold.** The first cell had its pull-up at 0.15/0.13 um. Its write margin on
+  VDDL at VDD 1.08 V was 248 mV at 27 C and 220 mV at -40 C with no mismatch, which left about 160 mV at
+  mean - 3 sigma and little room for the sf skew. The pull-up was lengthened to 0.18 um, which added about
+  28 mV of write margin for 2.5 mV of read SNM.
+- **Lost weak-cell flag.** The first weak_cell deck printed flips_vddl after both transients, and each
+  ``tran`` opens a new plot, so the first flag was gone. Each flag is now printed right after its own
+  analysis.
+- **Negative zero.** ``scripts/snm.py`` printed -0.00 for a monostable cell. It now prints 0.00.
+
+Column
+------
+
+- **SAE too late.** The first chain (taps 4 and 8, a weak 1.5/3 um SAE driver) put SAE 560 ps after
+  START, for a 550 mV split at tt. The driver was enlarged, and a NAND of START and the selected odd tap
+  replaced the AOI, NOR and two-buffer path.
+- **One-sided margin offset.** The designed offset measured 67 mV for DEXP = 1 and 51 mV for DEXP = 0,
+  because the falling MID node kicked down the gate of the branch driven by a small inverter. Both branch
+  gates now come from equal inverters, and the offset is 37 to 42 mV either way.
+- **Offset sigma of 31 mV.** With an input pair of 1.6/0.26 um, latch nMOS of 0.8/0.13 um and a 2 um tail,
+  the offset sigma over 40 samples was 31 mV against 12 mV. With the inputs near VDD the pair runs at a
+  gm/ID near 2 and falls into triode, so the latch nMOS set the offset. Larger latch nMOS (3.0/0.60), a
+  larger pair (3.0/0.30), a weaker tail (0.4 um) and larger latch pMOS give 8.1 mV.
+- **Taps retuned.** The larger sense amplifier loads the bitlines more and its weaker tail lightens SAE,
+  so stage 1 of the chain went to L 0.55 um.
+- **Control-language traps.** In ngspice's control language ``<`` and ``>`` redirect output, so ``lt``
+  and ``gt`` are used, and vectors made by ``let`` vanish with each ``tran``, so the offset search keeps its
+  state in the ``const`` plot.
+
+Header
+------
+
+- **Inverted gate polarity.** The first header drove each switch gate through one inverter after its
+  break-before-make NAND, which turned the selected switch off. The NAND output is already the active-low
+  gate, so it now goes through two inverters. This was found by reading the netlist before simulation.
+
+Whole macro
+-----------
+
+- **Run time.** The first core run of 62 ns took 175 s (tt, one thread): 1,467 time points at about 7
+  Newton iterations each, with about 27 ms per iteration spent loading the PSP devices. The array alone
+  converges in 3 iterations a point. KLU, a 1 ns largest step, ``trtol = 20`` and looser absolute
+  tolerances cut the iterations by about 40 %. The device count, not the matrix, sets the time.
+- **Timestep too small.** The core read at -40 C and the standby run at ff and 125 C stopped with
+  "timestep too small" under trapezoidal integration. Gear integration fixed both, at about 20 % more run
+  time.
+- **Engine output delay.** d_cosim adds its own 1 ns to every output unless its model sets ``delay``.
+  The model sets 1 ps, and the wrapper's own 0.5 ns after the clock edge remains.

@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan against the specification
+added three cases (C1 to C3). Each finding is kept below with its severity, what was done and the test or
+run that covers it. "Pending" means the covering run exists in CI but the row is not met yet, and "later"
+means the covering part is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 32 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Engine outputs are registered twice, so a read issued at edge N shows its Q at N+2. A compare at
+       N+1 meets the previous word and fails every partition.
+     - high
+     - Two-edge read latency in ``rtl/pitram_cal.sv``. GUARD and the expected word travel with the
+       address. CAL_ACT stays high one cycle after the last write.
+     - ``calibrate`` and ``function`` at tt (whole macro); the ``logic`` bench, which also fails a compare
+       one edge early or late (25 checks each, tried on a copy during development).
+   * - R2
+     - A symmetric sense amplifier reads any split of the right sign, so a shortened pulse alone sets no
+       threshold and a weak cell stays on VDDL.
+     - high
+     - Margin mode in ``pitram_sa``: with GUARD = 1 a designed offset of about 40 mV against DEXP, the
+       registered write-data line, which carries the expected word during calibration reads.
+     - ``delay`` (guard_pass, guard_wrong), ``sa_offset`` (guard_offset_mv), ``calibrate``.
+   * - R3
+     - Bridge defaults leave the engine blind at 1.08 V and half-drive both header gates.
+     - high
+     - Bridges in ``cells/pitram.sp`` switch at vdd/2 within 50 mV, drive 0 and vdd, and hold each
+       output's reset level while undefined. RST_N is low from t = 0. Every bridge drives a kit buffer.
+     - ``function_tt`` and ``function`` (whole macro, every corner).
+   * - R4
+     - A Q that never moves fails the access ``meas``, which voids the run instead of failing it.
+     - high
+     - ``scripts/access.py`` prints 10 ns and counts bit errors for a bit that never settles right, and
+       has its own tests. cal_cycles is the run's length if CAL_DONE never rises, and errors is 16.
+     - ``read``; ``tests/test_access.py``; the sense-timing fault (later).
+   * - R5
+     - About 4,100 PSP devices make each whole-macro run 14 to 28 minutes.
+     - high
+     - KLU, a 1 ns largest step, looser tolerances and ``.save`` in the whole-macro decks, bench drivers
+       and loads cut to one buffer and one inverter. The measured times are in the README.
+     - ``make cpu-time``; the CI run time.
+   * - R6
+     - The model's held-out comparison carries sampling noise of about 4.5 mV.
+     - medium
+     - Held-out point on the fit's own seeds, inside the grid.
+     - Later (the model).
+   * - R7
+     - A swapped header passes every row behind a correct RAIL.
+     - medium
+     - The whole-macro and core benches print every partition's VVDD. rail_errors counts a partition
+       whose RAIL or measured VVDD is wrong.
+     - ``calibrate``, ``function``, ``read``.
+   * - R8
+     - A delay chain on VDD does not track a cell on VDDL, so a cell that passes the guard read at 1.32 V
+       can misread at 1.08 V.
+     - medium
+     - Taps and margin offset are to be sized from the delay bench's grid. Two recorded runs are planned.
+     - ``delay`` at tt only so far; the grid and the recorded runs are later.
+   * - R9
+     - Precharge back on at SAE collapses the split while the latch integrates.
+     - low
+     - Wordline off and precharge on follow DONE from column 0, through the access flag in
+       ``pitram_ctrl``.
+     - ``delay``, ``read``.
+   * - R10
+     - The smallest split is at sf in the cold.
+     - low
+     - The delay bench runs at all five corners with its goals at each.
+     - ``delay`` goals (every corner in CI).
+   * - C1
+     - A cell that flips on a long read but has normal read current passes the margin read, because each
+       word is read once per pattern.
+     - high
+     - In a margin read the wordline opens about 2 ns before precharge is released, so the cell is
+       read-stressed with its bitlines clamped at VDD before the short split is sensed.
+     - ``make calibrate-lowered`` (a recorded run with the opposite pull-down lowered).
+   * - C2
+     - Leftover data can hide a cell that cannot be written one way on VDDL.
+     - high
+     - The engine first writes the inverse checkerboard into all partitions together on VDDH (CAL_ALL
+       forces every partition's predecode line), so every cell makes both transitions on VDDL.
+       Calibration takes 73 cycles with no failing partition and 78 with one.
+     - ``logic`` bench (a cell that fails one write direction, both initial states); ``calibrate``.
+   * - C3
+     - The engine stays clocked after CAL_DONE and is left out of the power and standby budgets.
+     - medium
+     - The engine gates its own clock off at CAL_DONE and reset reopens it. Its remaining power and
+       leakage are to be added to p_mw and i_standby_ua as estimates.
+     - ``logic`` bench (no gated edge for 20 cycles after CAL_DONE); the estimate is later.

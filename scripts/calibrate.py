@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Calibration of the whole macro with one weak cell, at the corner that signoff gives.
+
+The weak cell's shift is the middle of this corner's window, in which the bitcell flips on a long read on
+VDDL but not on VDDH. The whole macro then runs reset, calibration and 16 reads with that cell.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import weak_window  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "calibrate.sp"
+ENGINE = ROOT / "build" / "rtl" / "pitram_cal.vvp"
+LEVELS = ("pitram_array.sp", "pitram_core.sp", "pitram.sp")
+WEAK_ROW, WEAK_COLUMN = 6, 5
+ROWS_PER_PARTITION = 4
+RAIL_TOLERANCE = 0.05
+WEAK_ALTER = re.compile(r"^alter @n\.xdut\.xcore\.xarray\.xr\d+c\d+\.xpd[lr]\.nsg13_lv_nmos\[delvto\] = \S+$", re.M)
+
+
+class CalibrateError(Exception):
+    pass
+
+
+# DECK
+
+def levels_text(engine_link):
+    """The macro's levels in one text, the engine model pointed at a link in the run folder."""
+    parts = []
+    for name in LEVELS:
+        text = (ROOT / "cells" / name).read_text()
+        text = re.sub(r"(?im)^\.include\s+\S+\s*$", "", text)
+        text = text.replace("$ROOT/build/rtl/pitram_cal.vvp", f"./{engine_link}")
+        parts.append(text)
+    return "\n".join(parts)
+
+
+def deck_text(template, header, netlist, levels, device, dvt):
+    """The calibrate deck with signoff's header and netlist, the levels inlined and the weak cell's shift."""
+    lines = template.splitlines()
+    body = []
+    for line in lines[1:]:
+        include = re.match(r"(?i)\s*\.include\s+(\S+)\s*$", line)
+        if include and include[1].startswith("cells/"):
+            continue
+        if include:
+            body.append((ROOT / include[1]).read_text())
+        elif re.match(r"(?i)\s*\.end\s*$", line):
+            continue
+        else:
+            body.append(line)
+    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", levels, *body, ".end", ""])
+    alter = f"alter @n.xdut.xcore.xarray.xr{WEAK_ROW}c{WEAK_COLUMN}.{device.lower()}.nsg13_lv_nmos[delvto] = {dvt:.6g}"
+    text, count = WEAK_ALTER.subn(alter, text)
+    if count != 1:
+        raise CalibrateError(f"{DECK.name} must hold exactly one weak-cell alter line")
+    return text
+
+
+# RESULTS
+
+def values(log, names):
+    found = {}
+    for name in names:
+        match = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise CalibrateError(f"ngspice printed no {name}")
+        found[name] = float(match[-1])
+    return found
+
+
+def rail_errors(figures, vdd, vddl, weak_partition):
+    """Partitions whose RAIL pin or measured VVDD differ from the expected rail."""
+    errors = 0
+    for partition in range(4):
+        high = partition == weak_partition
+        rail_high = figures[f"rail{partition}_v"] > vdd / 2
+        rail_volts = vdd if high else vddl
+        if rail_high != high or abs(figures[f"vvdd{partition}_v"] - rail_volts) > RAIL_TOLERANCE:
+            errors += 1
+    return errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--device", choices=sorted(weak_window.DEVICES), default="XPDL")
+    parser.add_argument("--sign", choices=["+", "-"], default="+")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--vddl-drop", type=float, default=float(os.environ.get("SIGNOFF_VDDL_DROP", "nan")))
+    args = parser.parse_args(argv)
+    for name in ("header", "netlist", "dir"):
+        if not getattr(args, name):
+            parser.error(f"--{name} or its SIGNOFF_ variable is needed")
+    if args.vdd != args.vdd or args.vddl_drop != args.vddl_drop:
+        parser.error("--vdd and --vddl-drop, or SIGNOFF_VDD and SIGNOFF_VDDL_DROP, are needed")
+    folder = Path(args.dir)
+
+    try:
+        simulate = weak_window.Simulator(args.header, args.netlist, folder, weak_window.DEVICES[args.device])
+        window = weak_window.search_window(simulate, 1 if args.sign == "+" else -1)
+        print(f"dvt_lo_mv = {window.lower * 1e3:.1f}")
+        print(f"dvt_hi_mv = {window.upper * 1e3:.1f}")
+        print(f"dvt_mv = {window.middle * 1e3:.1f}")
+
+        if not ENGINE.exists():
+            raise CalibrateError(f"{ENGINE.relative_to(ROOT)} is missing: run make first")
+        link = folder / "pitram_cal.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(ENGINE)
+        deck = folder / "calibrate.sp"
+        deck.write_text(deck_text(DECK.read_text(), Path(args.header).resolve(), Path(args.netlist).resolve(),
+                                  levels_text(link.name), args.device, window.middle))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "calibrate.log").write_text(log)
+        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted", log):
+            raise CalibrateError(f"ngspice failed on {deck}; see calibrate.log")
+
+        names = ["cal_cycles", "errors"] + [f"rail{p}_v" for p in range(4)] + [f"vvdd{p}_v" for p in range(4)]
+        names += [f"vvdd{p}_low" for p in range(4)]
+        figures = values(log, names)
+    except (weak_window.WindowError, CalibrateError, OSError) as error:
+        print(f"calibrate.py: {error}", file=sys.stderr)
+        return 1
+
+    weak_partition = WEAK_ROW // ROWS_PER_PARTITION
+    print(f"cal_cycles = {figures['cal_cycles']:g}")
+    print(f"rail_errors = {rail_errors(figures, args.vdd, args.vdd - args.vddl_drop, weak_partition)}")
+    print(f"read_errors = {figures['errors']:g}")
+    for partition in range(4):
+        print(f"vvdd{partition}_mv = {figures[f'vvdd{partition}_v'] * 1e3:.1f}")
+        print(f"vvdd{partition}_low_mv = {figures[f'vvdd{partition}_low'] * 1e3:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
