@@ -4,6 +4,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 ENGINE := build/rtl/pitram_cal.vvp
+GATES := build/rtl/pitram_cal_gates.sp
 RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
 
 .PHONY: all engine generated sizing test pytest signoff typical calibrate-lowered cpu-time clean
@@ -13,11 +14,17 @@ all: engine
 	$(SIGNOFF) sim signoff/pitram.toml function calibrate --corner tt --out build/typical -j 2
 
 # ENGINE
-engine: $(ENGINE)
+# The behavioural engine runs under d_cosim in the whole-macro benches; its synthesised gates stand in
+# the power and standby benches.
+engine: $(ENGINE) $(GATES)
 
 $(ENGINE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s pitram_cal_cosim -o $@ $(RTL)
+
+$(GATES): rtl/pitram_cal.sv rtl/synth_engine.tcl
+	mkdir -p $(dir $@)
+	yosys -q -l build/rtl/synth_engine.log -c rtl/synth_engine.tcl
 
 # GENERATED SOURCES
 generated:

@@ -26,7 +26,9 @@ XBSELH3 selh3 selh_pin vbench 0 sg13g2_buf_2
 * Q LOADS
 .include benches/q_loads.inc
 
-.save i(VDD) i(VDDL) v(q0) v(xdut.vvdd0)
+.include benches/engine_done.inc
+
+.save i(VDD) i(VDDL) i(VENG) v(q0) v(xdut.vvdd0) v(eng_done)
 
 .control
 tran 50p $&t_stop 0 1n
@@ -36,7 +38,12 @@ tran 50p $&t_stop 0 1n
 * before edge 22.
 meas tran i_vdd avg i(VDD) from=20n to=220n
 meas tran i_vddl avg i(VDDL) from=20n to=220n
-let p_mw = -1000 * (i_vdd * vsupply + i_vddl * vlow)
-print p_mw
+meas tran i_veng avg i(VENG) from=20n to=220n
+meas tran eng_done_v find v(eng_done) at=220n
+* The engine's share is an estimate (gates without wire load), and it is in p_mw.
+let p_core_mw = -1000 * (i_vdd * vsupply + i_vddl * vlow)
+let p_engine_mw = -1000 * i_veng * vsupply
+let p_mw = p_core_mw + p_engine_mw
+print p_core_mw p_engine_mw p_mw
 .endc
 .end

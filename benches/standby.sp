@@ -27,7 +27,9 @@ XBSELH3 selh3 selh_pin vbench 0 sg13g2_buf_2
 * Q LOADS
 .include benches/q_loads.inc
 
-.save i(VDD) i(VDDL) v(xdut.vvdd0) v(xdut.vvdd3)
+.include benches/engine_done.inc
+
+.save i(VDD) i(VDDL) i(VENG) v(xdut.vvdd0) v(xdut.vvdd3) v(eng_done)
 
 .control
 tran 50p 120n 0 1n
@@ -36,8 +38,13 @@ tran 50p 120n 0 1n
 * VDDL sinks the VDDH switches' off-current, so its magnitude is added.
 meas tran i_vdd avg i(VDD) from=100n to=120n
 meas tran i_vddl avg i(VDDL) from=100n to=120n
-let i_standby_ua = 1e6 * (abs(i_vdd) + abs(i_vddl))
-print i_standby_ua
+meas tran i_veng avg i(VENG) from=100n to=120n
+meas tran eng_done_v find v(eng_done) at=120n
+* The engine's share is an estimate (gates without wire load), and it is in i_standby_ua.
+let i_core_ua = 1e6 * (abs(i_vdd) + abs(i_vddl))
+let i_engine_ua = 1e6 * abs(i_veng)
+let i_standby_ua = i_core_ua + i_engine_ua
+print i_core_ua i_engine_ua i_standby_ua
 meas tran vvdd0_v find v(xdut.vvdd0) at=120n
 meas tran vvdd3_v find v(xdut.vvdd3) at=120n
 .endc
