@@ -7,7 +7,7 @@ ENGINE := build/rtl/pitram_cal.vvp
 GATES := build/rtl/pitram_cal_gates.sp
 RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
 
-.PHONY: all engine generated sizing test pytest signoff typical calibrate-lowered cpu-time clean
+.PHONY: all engine generated sizing test pytest signoff typical calibrate-raised cpu-time clean
 
 # WHOLE MACRO AT TYPICAL
 all: engine
@@ -49,12 +49,13 @@ signoff: engine
 	@cat signoff/pending
 
 # RECORDED RUNS
-# The weak cell of the calibrate row has a raised pull-down threshold. This run lowers the opposite
-# pull-down instead, a cell that flips on a read while its read current stays normal.
-calibrate-lowered: engine
-	mkdir -p build/recorded/calibrate-lowered
-	$(SIGNOFF) sim signoff/pitram.toml calibrate --corner tt --out build/recorded/calibrate-lowered \
-		-D calibrate_args="--device XPDR --sign -"
+# The weak cell of the calibrate row has a lowered threshold on the pull-down of its 1 side: normal read
+# current, flipped by a long read. This run raises the other pull-down's threshold instead, which also
+# cuts the read current. That shift has a window at tt, ff and fs, but none at ss and sf.
+calibrate-raised: engine
+	mkdir -p build/recorded/calibrate-raised
+	$(SIGNOFF) sim signoff/pitram.toml calibrate --corner tt --out build/recorded/calibrate-raised \
+		-D calibrate_args="--device XPDL --sign +"
 
 cpu-time: engine
 	@for corner in tt ss; do \

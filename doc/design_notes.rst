@@ -52,5 +52,18 @@ Whole macro
 - **Timestep too small.** The core read at -40 C and the standby run at ff and 125 C stopped with
   "timestep too small" under trapezoidal integration. Gear integration fixed both, at about 20 % more run
   time.
+- **Timestep too small in the power bench.** The power bench with Gear integration at default
+  tolerances stopped at 15.6 ns at tt ("trouble with node selh0"). With the whole-macro options
+  (``trtol = 20``, ``reltol = 2e-3``, ``abstol = 1e-10``, ``vntol = 1e-5``) it runs through, at
+  p_mw = 0.267 mW.
 - **Engine output delay.** d_cosim adds its own 1 ns to every output unless its model sets ``delay``.
   The model sets 1 ps, and the wrapper's own 0.5 ns after the clock edge remains.
+
+Calibration engine
+------------------
+
+- **Engine calibrating in the power bench.** The first power and standby benches with the engine's
+  synthesised gates set only CAL_DONE's flop at the operating point. Its reset is the synchronised one,
+  which the operating point left low, so CAL_DONE fell, the clock gate opened and the engine began a
+  calibration (eng_done_v = 0 in the standby run at ff and 125 C). The synchroniser's two flops are now
+  set too and the engine's RST_N is held released; eng_done_v reads 1.32 V.
