@@ -14,6 +14,16 @@ Bitcell
 - **Lost weak-cell flag.** The first weak_cell deck printed flips_vddl after both transients, and each
   ``tran`` opens a new plot, so the first flag was gone. Each flag is now printed right after its own
   analysis.
+- **No weak-cell window in the cold.** The first calibrate bench raised the threshold of the pull-down
+  on the cell's 0 side. At ss and sf (-40 C, VDDL 0.88 V) the cell held on VDDL up to a 0.8 V shift:
+  with its pull-down nearly off the node is lifted only through the access device, which stops short of
+  the other inverter's trip point, so no shift flips it on VDDL and holds it on VDDH. A lowered
+  threshold on the pull-down of the 1 side flips the cell through its read bump and has a window at
+  every corner (``scripts/weak_window.py``, schematic): tt -423 to -398 mV, ss -529 to -492, ff -273 to
+  -256, sf -519 to -489, fs -287 to -256. The raised shift's windows are tt 434 to 506 mV, ff 371 to 434,
+  fs 309 to 387. The calibrate bench now uses the lowered shift, and the raised one is the recorded run
+  ``make calibrate-raised``. The ff and fs windows were found with the ss header's resistor and
+  capacitor corners, which the bitcell does not use.
 - **Negative zero.** ``scripts/snm.py`` printed -0.00 for a monostable cell. It now prints 0.00.
 
 Column

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Calibration of the whole macro with one weak cell, at the corner that signoff gives.
-
-The weak cell's shift is the middle of this corner's window, in which the bitcell flips on a long read on
-VDDL but not on VDDH. The whole macro then runs reset, calibration and 16 reads with that cell.
-
-By default the weak cell has a lowered threshold on the pull-down of the side that holds 1: its read
-current is normal, and a long read flips it. This shift has a window at all five corners. A raised
-threshold on the other pull-down (--device XPDL --sign +) cuts the read current too, and has no window in
-the cold at ss and sf; it is a recorded run (make calibrate-raised).
-"""
+"""Calibration of the whole macro with one weak cell, at the corner that signoff gives."""
 
 import argparse
 import os
@@ -95,6 +86,9 @@ def rail_errors(figures, vdd, vddl, weak_partition):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    # The default weak cell has a lowered threshold on the pull-down of its 1 side, so its read current
+    # is normal and a long read flips it. A raised threshold on the other pull-down has no window in the
+    # cold at ss and sf.
     parser.add_argument("--device", choices=sorted(weak_window.DEVICES), default="XPDR")
     parser.add_argument("--sign", choices=["+", "-"], default="-")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))

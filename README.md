@@ -1,0 +1,109 @@
+# PITRAM
+
+PITRAM is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V). Its
+16 rows form four partitions of four words, and each partition has its own virtual array rail (VVDD). A
+break-before-make pMOS header pair connects that rail to VDDH (= VDD) or to VDDL (= VDD - 0.2 V). After
+reset a calibration engine tests every partition on VDDL with guard-banded margin reads and keeps it there
+only if every cell passes, so a partition with a weak cell runs on VDDH and the rest save power on VDDL.
+
+```
+                 CLK RST_N CE WE A[3:0] D[15:0]
+                         |
+          +--------------+-----------------------------+
+          |          pitram_ctrl                       |<--- CAL_ACT, CAL_CE, CAL_WE, CAL_A, CAL_ALL,
+          |  pins or engine, registers, strobes        |     CAL_D, GUARD from the engine
+          +--+----------+-------------+------------+---+
+       WLEN  |   PRE_N  |     WPULSE  |   SAE      | START
+          +--v-------+  |  +----------v--+      +--v-----------+
+          |rowdec    |  |  |writedrv x16 |      |pitram_delay  |
+          +--+-------+  |  +------+------+      | normal/short |
+             |DEC0..15  |         |             +--------------+
+          +--v-------+  | +-------v-----------------------------+
+          |wldrv x16 |  +->precharge x16                        |
+          | (on VVDD)|    |                                     |
+          +--+-------+    |  partition 0: rows 0-3   <- header0 |<-- SELH0
+             | WL0..15    |  partition 1: rows 4-7   <- header1 |<-- SELH1      VDD (VDDH)
+             +----------->|  partition 2: rows 8-11  <- header2 |<-- SELH2      VDDL
+                          |  partition 3: rows 12-15 <- header3 |<-- SELH3
+                          +-------+-----------------------------+
+                                  | BL/BLB x16
+                          +-------v--------+     +-------------+
+                          | pitram_sa x16  |---->| pitram_dout |---> Q[15:0], DONE (column 0)
+                          | margin mode    |     |   x16       |
+                          +----------------+     +------+------+
+                                                        | Q
+          +---------------------------------------------v----+
+          | pitram_cal (engine): sync, patterns, margin reads |---> CAL_DONE, RAIL[3:0] (= SELH)
+          +---------------------------------------------------+
+```
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| CLK | in | 100 MHz, every access starts at the rising edge |
+| RST_N | in | active low, released through a two-flop synchroniser in the engine, starts a calibration |
+| CE, WE | in | access enable and write (1) or read (0), ignored while CAL_DONE is 0 |
+| A[3:0] | in | word address (A[3:2] partition, A[1:0] row) |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data, held until the next read |
+| CAL_DONE | out | 0 during reset and calibration, then 1 |
+| RAIL[3:0] | out | 1 where the partition runs on VDDH |
+| VDD, VDDL, VSS | supply | periphery and VDDH, the low array rail, ground |
+
+## Operation
+
+After RST_N is released the engine writes the inverse checkerboard into every partition at once on VDDH,
+moves every partition to VDDL, and then tests one partition at a time: checkerboard and inverse are
+written and each word is read back with GUARD = 1. In a margin read the wordline opens about 2 ns before
+precharge is released, so the cell is read-stressed with its bitlines held at VDD, and the sense amplifier
+is then strobed from the short tap with an offset of about 40 mV against the expected bit. A partition with any failing bit moves to VDDH and gets its last pattern
+rewritten there. CAL_DONE then rises, the engine's clock is gated off until the next reset, and the pins
+own the array. The engine compares a read's word at the second clock edge after it issued the read.
+
+## Results
+
+All figures are schematic simulations in ngspice 45 (PSP models of the kit, no layout parasitics). The run
+that made each one is named beside it, as `signoff sim signoff/pitram.toml BENCH --corner C`, or as a make
+target. Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off; the current state is
+SIGNOFF OPEN, and what is not met yet is listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Building and testing
+
+```
+make            # builds the engine, runs the whole macro at tt (function, calibrate) and prints the results
+make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+```
+
+`make test` is the test command, and `.ci/run` installs what it needs and calls it. Other make targets:
+`sizing` (gm/ID and FO4 tables, committed under `sizing/`), `generated` (array and stimuli),
+`calibrate-raised` (recorded run with the other weak-cell shift), `cpu-time` (one calibrate run at tt and
+ss on one thread).
+
+CPU_TIMES
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 with d_cosim | every bench, the engine co-simulated through Icarus |
+| Icarus Verilog 13 | the engine under d_cosim and its own testbench |
+| Yosys with the slang front end | the engine's gates for the power and standby benches |
+| signoff 1.6 | the sign-off command: corners, sample runs, limits and the pending list |
+| Python 3 with pytest, numpy, matplotlib, gdstk | measurement scripts, generators, sizing sweeps, tests |
+| IHP SG13G2 kit | models and standard cells under `$PDK_ROOT/ihp-sg13g2` |
+
+## Files
+
+| path | contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per leaf block, the generated array, the core and the top level |
+| `rtl/` | the calibration engine, its d_cosim wrapper, its testbench and its synthesis script |
+| `benches/` | ngspice decks, one per figure, and their generated stimuli |
+| `scripts/` | measurement scripts (access time, SNM, weak-cell window, calibrate command) |
+| `sizing/` | gm/ID and FO4 sweeps and their generated tables |
+| `signoff/` | the locked limits, the project configuration and the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest cases for the scripts and generators |
