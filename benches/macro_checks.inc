@@ -2,7 +2,7 @@
 * Edge n after the reset release is at 5 + 10 n ns, and CAL_DONE follows its edge by under 1 ns. A run in
 * which CAL_DONE never rises reports its own length.
 let done_high = v(cal_done) gt vhalf
-if max(done_high) gt 0
+if vecmax(done_high) gt 0
   meas tran t_cal_done when v(cal_done)=$&vhalf rise=1
   let cal_cycles = floor((t_cal_done - 5n) / 10n)
 else
@@ -41,7 +41,7 @@ while check lt checks
   let errors = errors + word_wrong
   let check = check + 1
 end
-if max(done_high) eq 0
+if vecmax(done_high) eq 0
   let errors = checks
 end
 print errors

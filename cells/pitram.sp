@@ -8,19 +8,21 @@ XCORE CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDL VSS pitram_core
 
 * ENGINE
-* The first node of each vector is its most significant bit. The model's own output delay is cut to 1 ps
-* because the wrapper already moves the outputs 0.5 ns after the clock edge.
+* The first node of each vector is its most significant bit. The outputs follow the clock edge by the
+* model's delay of 0.5 ns, later than the core's clock insertion plus flop hold.
 AIN [CLK RST_N Q15 Q14 Q13 Q12 Q11 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0]
 + [ECLK ERST_N EQ15 EQ14 EQ13 EQ12 EQ11 EQ10 EQ9 EQ8 EQ7 EQ6 EQ5 EQ4 EQ3 EQ2 EQ1 EQ0] pitram_adc
 AENGINE [ECLK ERST_N EQ15 EQ14 EQ13 EQ12 EQ11 EQ10 EQ9 EQ8 EQ7 EQ6 EQ5 EQ4 EQ3 EQ2 EQ1 EQ0]
 + [EACT ECE EWE EA3 EA2 EA1 EA0 EALL ED15 ED14 ED13 ED12 ED11 ED10 ED9 ED8 ED7 ED6 ED5 ED4 ED3 ED2 ED1 ED0
 + EGUARD ESELH3 ESELH2 ESELH1 ESELH0 EDONE] pitram_engine
-.model pitram_engine d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pitram_cal.vvp"] delay=1e-12
+.model pitram_engine d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pitram_cal.vvp"] delay=0.5e-9
 
 * BRIDGES
 * Levels follow the supply, and an undefined output sits at its reset level, so the header gates are never
 * driven to mid-rail.
-.model pitram_adc adc_bridge in_low={vdd/2 - 0.05} in_high={vdd/2 + 0.05} rise_delay=1e-12 fall_delay=1e-12
+* The input bridges have one threshold. A band between in_low and in_high makes an edge pass through
+* the unknown state, and Icarus takes both 0 to x and x to 1 as rising edges, so the engine clocked twice.
+.model pitram_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 .model pitram_dac_low dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1e-15 t_rise=50p t_fall=50p
 .model pitram_dac_high dac_bridge out_low=0 out_high={vdd} out_undef={vdd} input_load=1e-15 t_rise=50p t_fall=50p
 AOUTH [EACT ESELH3 ESELH2 ESELH1 ESELH0] [BACT BSELH3 BSELH2 BSELH1 BSELH0] pitram_dac_high

@@ -81,8 +81,10 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        word is read once per pattern.
      - high
      - In a margin read the wordline opens about 2 ns before precharge is released, so the cell is
-       read-stressed with its bitlines clamped at VDD before the short split is sensed.
-     - ``make calibrate-lowered`` (a recorded run with the opposite pull-down lowered).
+       read-stressed with its bitlines clamped at VDD before the short split is sensed. The calibrate
+       bench's weak cell is this case (lowered threshold on the pull-down of its 1 side), because that
+       shift has a window at every corner.
+     - ``calibrate`` at every corner; ``make calibrate-raised`` (recorded run with the other shift).
    * - C2
      - Leftover data can hide a cell that cannot be written one way on VDDL.
      - high
@@ -93,6 +95,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - C3
      - The engine stays clocked after CAL_DONE and is left out of the power and standby budgets.
      - medium
-     - The engine gates its own clock off at CAL_DONE and reset reopens it. Its remaining power and
-       leakage are to be added to p_mw and i_standby_ua as estimates.
-     - ``logic`` bench (no gated edge for 20 cycles after CAL_DONE); the estimate is later.
+     - The engine gates its own clock off at CAL_DONE and reset reopens it. The power and standby benches
+       carry the engine's synthesised gates (Yosys, kit cells, no wire load) on their own supply, with
+       CAL_DONE set, and add their share to p_mw and i_standby_ua as an estimate. The routed engine's
+       wire load comes with the flow and stands in ``signoff/pending``.
+     - ``logic`` bench (no gated edge for 20 cycles after CAL_DONE); ``power`` (p_engine_mw) and
+       ``standby`` (i_engine_ua).

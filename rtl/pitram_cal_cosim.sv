@@ -24,8 +24,9 @@ module pitram_cal_cosim (
         .cal_done(cal_done)
     );
 
-    // Outputs change 0.5 ns after the clock edge, later than the core's clock insertion plus flop hold.
-    // d_cosim adds its own 1 ns output delay unless the deck's model sets delay=1e-12.
-    assign #0.5 outputs = {cal_act, cal_ce, cal_we, cal_a, cal_all, cal_d, guard, selh, cal_done};
+    // The 0.5 ns from the clock edge to the outputs is the d_cosim model's own delay in the deck, not a
+    // delay here. Icarus cannot step back, so an output scheduled ahead of ngspice's time is reported as
+    // a time reversal whenever ngspice rejects a step after it.
+    assign outputs = {cal_act, cal_ce, cal_we, cal_a, cal_all, cal_d, guard, selh, cal_done};
 
 endmodule

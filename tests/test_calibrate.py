@@ -48,3 +48,18 @@ def test_deck_carries_the_shift():
     template = (calibrate.DECK).read_text()
     text = calibrate.deck_text(template, "h.spice", "n.spice", "", "XPDR", -0.4105)
     assert "xr6c5.xpdr.nsg13_lv_nmos[delvto] = -0.4105" in text
+
+
+def test_small_shim_reversal_is_dropped():
+    log = "Error: time reversal (4.15566e-07->4.155627997e-07) in Icarus Shim VPI!\nerrors = 0\n"
+    assert "Error" not in calibrate.shim_quiet(log)
+
+
+def test_large_shim_reversal_stays():
+    log = "Error: time reversal (4.15566e-07->4.14e-07) in Icarus Shim VPI!\n"
+    assert "Error" in calibrate.shim_quiet(log)
+
+
+def test_other_errors_stay():
+    log = "Error: no such function as max,\n"
+    assert "Error" in calibrate.shim_quiet(log)
