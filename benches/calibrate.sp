@@ -29,6 +29,7 @@ XDUT clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d
 * The calibrate command puts the threshold shift of one pull-down here.
 alter @n.xdut.xcore.xarray.xr6c5.xpdl.nsg13_lv_nmos[delvto] = 0
 tran 50p $&t_stop 0 1n
+write calibrate.raw
 .include benches/macro_checks.inc
 .endc
 .end

@@ -66,8 +66,22 @@ Whole macro
   tolerances stopped at 15.6 ns at tt ("trouble with node selh0"). With the whole-macro options
   (``trtol = 20``, ``reltol = 2e-3``, ``abstol = 1e-10``, ``vntol = 1e-5``) it runs through, at
   p_mw = 0.267 mW.
-- **Engine output delay.** d_cosim adds its own 1 ns to every output unless its model sets ``delay``.
-  The model sets 1 ps, and the wrapper's own 0.5 ns after the clock edge remains.
+- **Engine clocked twice.** In the first whole-macro calibrate run at tt every partition ended on VDDH.
+  The input bridges switched at vdd/2 - 50 mV and vdd/2 + 50 mV, and an edge between the two is the
+  unknown state. Icarus takes both 0 to x and x to 1 as rising edges, so the engine often stepped twice
+  on one clock edge. The engine alone under d_cosim with a clock source advanced two steps an edge; with
+  one threshold at vdd/2 it matches the Icarus testbench edge for edge.
+- **Time reversals.** The wrapper first delayed the engine's outputs by 0.5 ns in Verilog. Icarus had
+  then run ahead of ngspice whenever ngspice rejected the step after an output change, and the shim
+  printed "time reversal" about 100 times a run, which voids a signoff run. The 0.5 ns is now the
+  d_cosim model's own ``delay``, which sits in ngspice's event queue, and a 260 ns run printed none.
+- **Precharge glitch on the first margin read.** In the tt run to 260 ns the first margin read after a
+  write released precharge with ACT at 0.53 ns and took it back until the stress delay ended at 1.64 ns,
+  because GUARDR and WER settle about 0.14 ns after ACT and the stress gate still saw the write. The
+  read itself was right, since precharge is on again for the whole stress, but the gate is a race. It is
+  left open for the corner work, where the stress enable should come from the flops' inputs.
+- **Control-language max.** ``max(done_high)`` failed because the kit's models define a two-argument
+  function ``max``, which hides the vector function. The checks use ``vecmax``.
 
 Calibration engine
 ------------------

@@ -33,8 +33,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - R3
      - Bridge defaults leave the engine blind at 1.08 V and half-drive both header gates.
      - high
-     - Bridges in ``cells/pitram.sp`` switch at vdd/2 within 50 mV, drive 0 and vdd, and hold each
-       output's reset level while undefined. RST_N is low from t = 0. Every bridge drives a kit buffer.
+     - Bridges in ``cells/pitram.sp`` switch at vdd/2 with a single threshold, drive 0 and vdd, and hold
+       each output's reset level while undefined. RST_N is low from t = 0. Every bridge drives a kit buffer.
      - ``function_tt`` and ``function`` (whole macro, every corner).
    * - R4
      - A Q that never moves fails the access ``meas``, which voids the run instead of failing it.
