@@ -17,7 +17,7 @@ XNAL2 NAL GHD VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 
 * GATE DRIVERS
 * A NAND output is the active-low gate itself, so two inverters buffer it onto about 25 fF of switch gate,
-* driven in about 0.15 ns at ss.
+* driven in about 0.15 ns at ss (inv_n1.00_p2.00 in sizing/delay_fo.csv: FO4 75 ps at ss).
 XPBH GHI GHN VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XNBH GHI GHN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPGH GH GHI VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=2
@@ -29,6 +29,7 @@ XNGL GL GLI VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=1
 
 * DEAD-TIME DELAY
 * two minimum inverters from each gate back to the other NAND give about 0.2 ns at ff
+* (inv_n0.30_p0.60 in sizing/delay_fo.csv: FO4 38 ps at ff; the half-width pair is slower)
 XPDH1 GHX GH VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNDH1 GHX GH VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPDH2 GHD GHX VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
