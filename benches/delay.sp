@@ -109,7 +109,7 @@ XSA13 vdd vddl sae guard 0 sa13 sab13 vdd 0 pitram_sa
 XSA14 vdd vddl sae guard 0 sa14 sab14 vdd 0 pitram_sa
 XSA15 vdd vddl sae guard 0 sa15 sab15 vdd 0 pitram_sa
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .tran 20p 15n
 
 .control

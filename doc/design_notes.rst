@@ -39,6 +39,10 @@ Column
   the offset sigma over 40 samples was 31 mV against 12 mV. With the inputs near VDD the pair runs at a
   gm/ID near 2 and falls into triode, so the latch nMOS set the offset. Larger latch nMOS (3.0/0.60), a
   larger pair (3.0/0.30), a weaker tail (0.4 um) and larger latch pMOS give 8.1 mV.
+- **No operating point at ss.** The delay bench's operating point went to NaN at ss and -40 C with
+  the dense solver and reltol = 1e-4. With KLU at the same tolerance it converges. At ss the splits are
+  then 52 mV (normal tap) and 15.9 mV (short tap), short of the 72 mV goal and of the 28 mV margin
+  offset, so the taps must track the cell better (a corner item, listed as pending).
 - **Taps retuned.** The larger sense amplifier loads the bitlines more and its weaker tail lightens SAE,
   so stage 1 of the chain went to L 0.55 um.
 - **Control-language traps.** In ngspice's control language ``<`` and ``>`` redirect output, so ``lt``
