@@ -3,7 +3,7 @@ Power of the PITRAM core at 100 MHz, alternating writes and reads, every partiti
 .include benches/power_stimulus.inc
 .csparam vsupply = {vdd}
 .csparam vlow = {vdd - vddl_drop}
-.option klu method=gear trtol=20 reltol=2e-3 abstol=1e-10 vntol=1e-5
+.option klu method=gear trtol=20 reltol=1e-3 abstol=1e-10 vntol=1e-5
 
 * SUPPLIES
 * Pin drivers and Q loads sit on their own supply, so VDD and VDDL carry the macro alone.
