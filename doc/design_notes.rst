@@ -66,10 +66,13 @@ Whole macro
 - **Timestep too small.** The core read at -40 C and the standby run at ff and 125 C stopped with
   "timestep too small" under trapezoidal integration. Gear integration fixed both, at about 20 % more run
   time.
-- **Timestep too small in the power bench.** The power bench with Gear integration at default
-  tolerances stopped at 15.6 ns at tt ("trouble with node selh0"). With the whole-macro options
-  (``trtol = 20``, ``reltol = 2e-3``, ``abstol = 1e-10``, ``vntol = 1e-5``) it runs through, at
-  p_mw = 0.267 mW.
+- **Timestep too small in the power and calibrate decks.** The power bench with the engine's gates
+  stopped at 15.6 ns at tt with Gear at default tolerances, and at 26.2 ns with the whole-macro options
+  (``trtol = 20``, ``reltol = 2e-3``, ``abstol = 1e-10``, ``vntol = 1e-5``), each time at a node that
+  does not move (selh0). The calibrate deck stopped at 5.3 ns at ff. Both ran through with
+  ``reltol = 1e-3`` (40 ns of power and 30 ns of calibrate checked first), which the two decks now use.
+  A longer adc-bridge delay did not help. The failures moved between nodes with small changes, and the
+  thread count alone changed the result, so they are numerical.
 - **Engine clocked twice.** In the first whole-macro calibrate run at tt every partition ended on VDDH.
   The input bridges switched at vdd/2 - 50 mV and vdd/2 + 50 mV, and an edge between the two is the
   unknown state. Icarus takes both 0 to x and x to 1 as rising edges, so the engine often stepped twice
