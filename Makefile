@@ -1,6 +1,8 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-JOBS ?= $(shell nproc)
+# The ten whole-macro runs, of about an hour each, set the run time. With more jobs than cores they
+# all start at once instead of in two waves.
+JOBS ?= $(shell expr $$(nproc) + 4)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 ENGINE := build/rtl/pitram_cal.vvp
