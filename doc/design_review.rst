@@ -64,7 +64,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        can misread at 1.08 V.
      - medium
      - Taps and margin offset are to be sized from the delay bench's grid. Two recorded runs are planned.
-     - ``delay`` at tt only so far; the grid and the recorded runs are later.
+     - ``delay`` at all five corners. Its goals are pending: the normal split is 52 mV and the short
+       split 15.9 mV at ss. The grid and the recorded runs are later.
    * - R9
      - Precharge back on at SAE collapses the split while the latch integrates.
      - low
@@ -74,8 +75,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - R10
      - The smallest split is at sf in the cold.
      - low
-     - The delay bench runs at all five corners with its goals at each.
-     - ``delay`` goals (every corner in CI).
+     - The delay bench runs at all five corners, and the goals bound the worst corner. The schematic puts
+       the smallest split at ss (52.0 mV normal, 15.9 mV short), below sf (103 mV, 48.6 mV).
+     - ``delay`` goals (every corner in CI, pending).
    * - C1
      - A cell that flips on a long read but has normal read current passes the margin read, because each
        word is read once per pattern.

@@ -68,7 +68,33 @@ that made each one is named beside it, as `signoff sim signoff/pitram.toml BENCH
 target. Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off; the current state is
 SIGNOFF OPEN, and what is not met yet is listed in `signoff/pending`.
 
-RESULTS_TABLE
+| figure | limit | tt | worst corner | run |
+|---|---|---|---|---|
+| words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` |
+| calibration length (calibrate.cal_cycles) | at most 80 | CAL_TT_CYCLES | CAL_WORST_CYCLES | `calibrate` |
+| partitions on the wrong rail (calibrate.rail_errors) | 0 | CAL_TT_RAILS | CAL_WORST_RAILS | `calibrate` |
+| words wrong after calibration (calibrate.read_errors) | 0 | CAL_TT_READS | CAL_WORST_READS | `calibrate` |
+| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.74 ns (ss, 125 C); 2.69 ns at -40 C | `read --corner ss` |
+| read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
+| hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
+| write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` |
+| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.4 uA, of which 6.4 uA is the engine's estimate | `standby --corner ff` |
+| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.267 mW, of which 0.002 mW is the engine's estimate (not signed off, see below) | | `power --corner tt` |
+| bitline split at SAE, normal and short tap (delay) | goal 72 mV, goal above the margin offset | 224.7 mV, 136.8 mV | 52.0 mV, 15.9 mV (ss) | `delay` |
+| sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.1 mV | | `sa_offset --corner tt` |
+| designed margin offset (sa_offset.guard_offset_mv) | at most 60 mV | 39.8 mV | 57.5 mV (ff), 27.8 mV (ss) | `sa_offset` |
+| weak-cell window of the calibrate bench (lowered pull-down threshold) | | -423 to -398 mV | | `weak_window.py` through `calibrate` |
+| engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 (70 checks) | | `logic` |
+
+Every figure above comes from the schematic. The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V,
+27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share
+of power and standby current comes from its synthesised gates without wire load, so it is an estimate until
+the engine is routed.
+
+The power figure was measured with ngspice's default thread count. Under signoff, which runs ngspice on one
+thread, the same deck stops at 65 ns with "timestep too small", so the power row is open in
+`signoff/pending`. So are the delay goals, whose splits are short at ss, the model, the engine's flow and
+every part not built yet (drawn array, planted faults, datasheet).
 
 ## Building and testing
 
