@@ -71,9 +71,9 @@ SIGNOFF OPEN, and what is not met yet is listed in `signoff/pending`.
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
 | words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` |
-| calibration length (calibrate.cal_cycles) | at most 80 | CAL_TT_CYCLES | CAL_WORST_CYCLES | `calibrate` |
-| partitions on the wrong rail (calibrate.rail_errors) | 0 | CAL_TT_RAILS | CAL_WORST_RAILS | `calibrate` |
-| words wrong after calibration (calibrate.read_errors) | 0 | CAL_TT_READS | CAL_WORST_READS | `calibrate` |
+| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 (ss) | `calibrate` |
+| partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 0 (ss) | `calibrate` |
+| words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 (ss) | `calibrate` |
 | read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.74 ns (ss, 125 C); 2.69 ns at -40 C | `read --corner ss` |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
@@ -96,6 +96,12 @@ thread, the same deck stops at 65 ns with "timestep too small", so the power row
 `signoff/pending`. So are the delay goals, whose splits are short at ss, the model, the engine's flow and
 every part not built yet (drawn array, planted faults, datasheet).
 
+![Partition rails and CAL_DONE in the calibrate bench at tt](doc/calibration.png)
+
+The plot is made by `doc/plot_calibration.py` from the raw file of the calibrate run at tt (schematic). The
+weak cell sits in row 6, so partition 1 fails its margin reads and moves to VDDH at about 330 ns, while the
+other three stay on VDDL. CAL_DONE rises after 78 cycles.
+
 ## Building and testing
 
 ```
@@ -108,7 +114,21 @@ make test       # pytest, then signoff run on every configuration in signoff/, t
 `calibrate-raised` (recorded run with the other weak-cell shift), `cpu-time` (one calibrate run at tt and
 ss on one thread).
 
-CPU_TIMES
+### Run time
+
+Measured on this machine, which has 8 cores. Each ngspice run uses one thread. The runs below shared the
+cores with 10 to 14 other runs, so their wall times are longer than their CPU times.
+
+| run | CPU time | wall time |
+|---|---|---|
+| `calibrate --corner tt` (window search and whole macro, 965 ns) | 3,951 s | 1 h 36 min |
+| `calibrate --corner ss` | 4,090 s | 1 h 41 min |
+| `function --corner tt` (whole macro, 1,125 ns) | 3,676 s | 1 h 28 min |
+| `.ci/run` on a clean clone, 12 jobs | CI_CPU | CI_WALL |
+
+The ten whole-macro runs of a CI run take about 11 CPU hours, so on 8 cores a CI run lasts at least
+85 minutes, well over the 30 minutes that the plan aims at. The array's 1,536 PSP devices and the
+periphery's 1,800 set the cost of each time point.
 
 ## Tools
 
