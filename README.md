@@ -127,8 +127,8 @@ cores with 10 to 14 other runs, so their wall times are longer than their CPU ti
 | `.ci/run` on a clean clone, 12 jobs | CI_CPU | CI_WALL |
 
 The ten whole-macro runs of a CI run take about 11 CPU hours, so on 8 cores a CI run lasts at least
-85 minutes, well over the 30 minutes that the plan aims at. The array's 1,536 PSP devices and the
-periphery's 1,800 set the cost of each time point.
+85 minutes, well over the 30 minutes that the plan aims at. The core's roughly 3,300 PSP devices, 1,536
+of them in the array, set the cost of each time point.
 
 ## Tools
 
