@@ -82,7 +82,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - A cell that flips on a long read but has normal read current passes the margin read, because each
        word is read once per pattern.
      - high
-     - In a margin read the wordline opens about 2 ns before precharge is released, so the cell is
+     - In a margin read the wordline opens about 1.3 ns (tt) before precharge is released, so the cell is
        read-stressed with its bitlines clamped at VDD before the short split is sensed. The calibrate
        bench's weak cell is this case (lowered threshold on the pull-down of its 1 side), because that
        shift has a window at every corner.

@@ -55,10 +55,10 @@ only if every cell passes, so a partition with a weak cell runs on VDDH and the 
 
 After RST_N is released the engine writes the inverse checkerboard into every partition at once on VDDH,
 moves every partition to VDDL, and then tests one partition at a time: checkerboard and inverse are
-written and each word is read back with GUARD = 1. In a margin read the wordline opens about 2 ns before
-precharge is released, so the cell is read-stressed with its bitlines held at VDD, and the sense amplifier
-is then strobed from the short tap with an offset of about 40 mV against the expected bit. A partition with any failing bit moves to VDDH and gets its last pattern
-rewritten there. CAL_DONE then rises, the engine's clock is gated off until the next reset, and the pins
+written and each word is read back with GUARD = 1. In a margin read the wordline opens about 1.3 ns (at
+tt) before precharge is released, so the cell is read-stressed with its bitlines held at VDD, and the sense
+amplifier is then strobed from the short tap with an offset of about 40 mV against the expected bit. A
+partition with any failing bit moves to VDDH and gets its last pattern rewritten there. CAL_DONE then rises, the engine's clock is gated off until the next reset, and the pins
 own the array. The engine compares a read's word at the second clock edge after it issued the read.
 
 ## Results
