@@ -86,7 +86,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        read-stressed with its bitlines clamped at VDD before the short split is sensed. The calibrate
        bench's weak cell is this case (lowered threshold on the pull-down of its 1 side), because that
        shift has a window at every corner.
-     - ``calibrate`` at every corner; ``make calibrate-raised`` (recorded run with the other shift).
+     - ``calibrate`` at every corner (met at all five on the schematic: 78 cycles, only the weak cell's
+       partition on VDDH); ``make calibrate-raised`` (recorded run with the other shift, not run yet).
    * - C2
      - Leftover data can hide a cell that cannot be written one way on VDDL.
      - high

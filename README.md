@@ -66,14 +66,15 @@ own the array. The engine compares a read's word at the second clock edge after 
 All figures are schematic simulations in ngspice 45 (PSP models of the kit, no layout parasitics). The run
 that made each one is named beside it, as `signoff sim signoff/pitram.toml BENCH --corner C`, or as a make
 target. Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off; the current state is
-SIGNOFF OPEN, and what is not met yet is listed in `signoff/pending`.
+SIGNOFF OPEN (spec 14 of 19 items passed, goals 1 of 3, in a `.ci/run` on a clean clone), and what is
+not met yet is listed in `signoff/pending`.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
 | words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` |
-| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 (ss) | `calibrate` |
-| partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 0 (ss) | `calibrate` |
-| words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 (ss) | `calibrate` |
+| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at all five | `calibrate` |
+| partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 0 at all five | `calibrate` |
+| words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 at all five | `calibrate` |
 | read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.74 ns (ss, 125 C); 2.69 ns at -40 C | `read --corner ss` |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
@@ -124,7 +125,7 @@ cores with 10 to 14 other runs, so their wall times are longer than their CPU ti
 | `calibrate --corner tt` (window search and whole macro, 965 ns) | 3,951 s | 1 h 36 min |
 | `calibrate --corner ss` | 4,090 s | 1 h 41 min |
 | `function --corner tt` (whole macro, 1,125 ns) | 3,676 s | 1 h 28 min |
-| `.ci/run` on a clean clone, 12 jobs | CI_CPU | CI_WALL |
+| `.ci/run` on a clean clone, 12 jobs, sharing the cores with 2 to 5 other runs for its first 80 minutes | 33,964 s | 1 h 27 min |
 
 The ten whole-macro runs of a CI run take about 11 CPU hours, so on 8 cores a CI run lasts at least
 85 minutes, well over the 30 minutes that the plan aims at. The core's roughly 3,300 PSP devices, 1,536
