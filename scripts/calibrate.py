@@ -18,7 +18,6 @@ LEVELS = ("pitram_array.sp", "pitram_core.sp", "pitram.sp")
 WEAK_ROW, WEAK_COLUMN = 6, 5
 ROWS_PER_PARTITION = 4
 RAIL_TOLERANCE = 0.05
-SHIM_REVERSAL = 0.1e-9
 WEAK_ALTER = re.compile(r"^alter @n\.xdut\.xcore\.xarray\.xr\d+c\d+\.xpd[lr]\.nsg13_lv_nmos\[delvto\] = \S+$", re.M)
 
 
@@ -63,20 +62,9 @@ def deck_text(template, header, netlist, levels, device, dvt):
 
 # RESULTS
 
-def shim_quiet(log):
-    """The log without the Icarus shim's small time reversals.
-
-    When ngspice rejects a step just after the engine's outputs have moved, the shim reports that the
-    engine is ahead of the analog time. A reversal of under 0.1 ns only moves an engine output by as
-    much, so it is dropped; a larger one stays in the log and fails the run.
-    """
-    kept = []
-    for line in log.splitlines():
-        reversal = re.match(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$", line.strip())
-        if reversal and 0 <= float(reversal[1]) - float(reversal[2]) < SHIM_REVERSAL:
-            continue
-        kept.append(line)
-    return "\n".join(kept)
+def ngspice_failed(log):
+    """True if the ngspice log holds an error line or an aborted analysis."""
+    return re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted", log) is not None
 
 
 def values(log, names):
@@ -139,7 +127,7 @@ def main(argv=None):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / "calibrate.log").write_text(log)
-        if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted", shim_quiet(log)):
+        if done.returncode != 0 or ngspice_failed(log):
             raise CalibrateError(f"ngspice failed on {deck}; see calibrate.log")
 
         names = ["cal_cycles", "errors"] + [f"rail{p}_v" for p in range(4)] + [f"vvdd{p}_v" for p in range(4)]

@@ -50,16 +50,21 @@ def test_deck_carries_the_shift():
     assert "xr6c5.xpdr.nsg13_lv_nmos[delvto] = -0.4105" in text
 
 
-def test_small_shim_reversal_is_dropped():
+def test_shim_reversal_fails():
     log = "Error: time reversal (4.15566e-07->4.155627997e-07) in Icarus Shim VPI!\nerrors = 0\n"
-    assert "Error" not in calibrate.shim_quiet(log)
+    assert calibrate.ngspice_failed(log)
 
 
-def test_large_shim_reversal_stays():
+def test_large_shim_reversal_fails():
     log = "Error: time reversal (4.15566e-07->4.14e-07) in Icarus Shim VPI!\n"
-    assert "Error" in calibrate.shim_quiet(log)
+    assert calibrate.ngspice_failed(log)
 
 
-def test_other_errors_stay():
+def test_other_errors_fail():
     log = "Error: no such function as max,\n"
-    assert "Error" in calibrate.shim_quiet(log)
+    assert calibrate.ngspice_failed(log)
+
+
+def test_clean_log_passes():
+    log = "cal_cycles = 78\nerrors = 0\n"
+    assert not calibrate.ngspice_failed(log)
