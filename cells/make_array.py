@@ -8,11 +8,6 @@ ROWS = 16
 COLUMNS = 16
 ROWS_PER_PARTITION = 4
 
-# Estimated wire loads until the array is drawn: Metal2 bitlines over 16 cells of about 2.4 um, Metal3
-# wordlines over 16 cells of about 1.6 um, at about 0.2 fF/um.
-BITLINE_WIRE_FF = 8
-WORDLINE_WIRE_FF = 5
-
 
 def array_netlist():
     ports = ([f"BL{c}" for c in range(COLUMNS)] + [f"BLB{c}" for c in range(COLUMNS)]
@@ -32,12 +27,6 @@ def array_netlist():
         for column in range(COLUMNS):
             lines.append(f"XR{row}C{column} BL{column} BLB{column} WL{row} {rail} VDD VSS pitram_bitcell")
 
-    lines += ["", "* WIRE LOADS"]
-    for column in range(COLUMNS):
-        lines.append(f"CWBL{column} BL{column} VSS {BITLINE_WIRE_FF}f")
-        lines.append(f"CWBLB{column} BLB{column} VSS {BITLINE_WIRE_FF}f")
-    for row in range(ROWS):
-        lines.append(f"CWWL{row} WL{row} VSS {WORDLINE_WIRE_FF}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -27,10 +27,13 @@ class CalibrateError(Exception):
 
 # DECK
 
-def levels_text(engine_link):
-    """The macro's levels in one text, the engine model pointed at a link in the run folder."""
+def levels_text(engine_link, drawn_array=False):
+    """The macro's levels in one text, the engine model pointed at a link in the run folder. A drawn array
+    comes from signoff's netlist, so its schematic is left out."""
     parts = []
     for name in LEVELS:
+        if drawn_array and name == "pitram_array.sp":
+            continue
         text = (ROOT / "cells" / name).read_text()
         text = re.sub(r"(?im)^\.include\s+\S+\s*$", "", text)
         text = text.replace("$ROOT/build/rtl/pitram_cal.vvp", f"./{engine_link}")
@@ -38,8 +41,48 @@ def levels_text(engine_link):
     return "\n".join(parts)
 
 
-def deck_text(template, header, netlist, levels, device, dvt):
-    """The calibrate deck with signoff's header and netlist, the levels inlined and the weak cell's shift."""
+# WEAK DEVICE
+
+def array_block(netlist_text):
+    """The lines of .subckt pitram_array in a netlist, continuations joined, or None if it has none."""
+    lines = re.sub(r"\n\+", " ", netlist_text).splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+pitram_array\s", line)]
+    if not starts:
+        return None
+    block = []
+    for line in lines[starts[0] + 1:]:
+        if re.match(r"(?i)\s*\.ends\b", line):
+            return block
+        block.append(line)
+    raise CalibrateError("the netlist's .subckt pitram_array has no .ends")
+
+
+def weak_device(netlist_text, device):
+    """The weak pull-down's path below the array instance. In the schematic it is the cell's own device;
+    in an extracted array, which is flat and renumbered, it is the one nMOS whose gate and channel sit on
+    the weak cell's storage nets and VSS (x1/n is named x1_n there)."""
+    cell = f"xr{WEAK_ROW}c{WEAK_COLUMN}"
+    block = array_block(netlist_text)
+    if block is None:
+        return f"{cell}.{device.lower()}"
+    gate, drain = (f"{cell}_qb", f"{cell}_q") if device.upper() == "XPDL" else (f"{cell}_q", f"{cell}_qb")
+    found = []
+    for line in block:
+        words = line.lower().split()
+        if len(words) < 6 or words[0][0] != "x" or words[5] != "sg13_lv_nmos":
+            continue
+        ends, gate_net = {words[1], words[3]}, words[2]
+        if gate_net == gate and ends == {drain, "vss"}:
+            found.append(words[0])
+    if len(found) != 1:
+        raise CalibrateError(f"the extracted array holds {len(found)} nMOS with gate {gate} between {drain} "
+                             "and VSS, where the weak pull-down must be exactly one")
+    return found[0]
+
+
+def deck_text(template, header, netlist, levels, path, dvt):
+    """The calibrate deck with signoff's header and netlist, the levels inlined and the shift of the weak
+    device at path below the array instance."""
     lines = template.splitlines()
     body = []
     for line in lines[1:]:
@@ -53,7 +96,7 @@ def deck_text(template, header, netlist, levels, device, dvt):
         else:
             body.append(line)
     text = "\n".join([lines[0], f".include {header}", f".include {netlist}", levels, *body, ".end", ""])
-    alter = f"alter @n.xdut.xcore.xarray.xr{WEAK_ROW}c{WEAK_COLUMN}.{device.lower()}.nsg13_lv_nmos[delvto] = {dvt:.6g}"
+    alter = f"alter @n.xdut.xcore.xarray.{path}.nsg13_lv_nmos[delvto] = {dvt:.6g}"
     text, count = WEAK_ALTER.subn(alter, text)
     if count != 1:
         raise CalibrateError(f"{DECK.name} must hold exactly one weak-cell alter line")
@@ -122,8 +165,11 @@ def main(argv=None):
         link.unlink(missing_ok=True)
         link.symlink_to(ENGINE)
         deck = folder / "calibrate.sp"
+        netlist_text = Path(args.netlist).read_text()
+        drawn = array_block(netlist_text) is not None
         deck.write_text(deck_text(DECK.read_text(), Path(args.header).resolve(), Path(args.netlist).resolve(),
-                                  levels_text(link.name), args.device, window.middle))
+                                  levels_text(link.name, drawn), weak_device(netlist_text, args.device),
+                                  window.middle))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / "calibrate.log").write_text(log)

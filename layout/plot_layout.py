@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Plots a drawn PITRAM layout as a PNG."""
+
+import argparse
+from pathlib import Path
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.collections import PolyCollection  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Drawn bottom to top
+STYLE = [
+    ((31, 0), "NWell", "#e8d8a0", 1.0),
+    ((1, 0), "Activ", "#3a9a3a", 0.8),
+    ((14, 0), "pSD", "#c8a0c8", 0.25),
+    ((5, 0), "GatPoly", "#d03030", 0.8),
+    ((8, 0), "Metal1", "#3060d0", 0.45),
+    ((10, 0), "Metal2", "#d09020", 0.45),
+    ((30, 0), "Metal3", "#20a0a0", 0.40),
+    ((50, 0), "Metal4", "#808080", 0.25),
+]
+
+
+def plot(gds, png, top, window=None, dpi=110):
+    library = gdstk.read_gds(str(gds))
+    cells = {cell.name: cell for cell in library.cells}
+    if top not in cells:
+        raise SystemExit(f"{gds} holds no cell {top}")
+    cell = cells[top].copy(top + "_flat").flatten()
+    (x0, y0), (x1, y1) = window or cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(min(14, 3 + (x1 - x0) / 8), min(9, 2 + (y1 - y0) / 8)))
+    for (layer, datatype), name, colour, alpha in STYLE:
+        shapes = [polygon.points for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png, dpi=dpi)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "layout" / "pitram_array.gds")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "layout.png")
+    parser.add_argument("--cell", default="pitram_array")
+    parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"))
+    parser.add_argument("--dpi", type=int, default=110)
+    args = parser.parse_args()
+    window = ((args.window[0], args.window[1]), (args.window[2], args.window[3])) if args.window else None
+    plot(args.gds, args.out, args.cell, window, args.dpi)
+
+
+if __name__ == "__main__":
+    main()
