@@ -28,6 +28,8 @@ XBSELH3 selh3 selh_pin vbench 0 sg13g2_buf_2
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.vvdd0) v(xdut.vvdd1) v(xdut.vvdd2) v(xdut.vvdd3) v(vddl)
++ v(xdut.pre_n) v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.out4) v(xdut.out5) v(xdut.out6) v(xdut.out7) v(xdut.out8) v(xdut.out9) v(xdut.out10) v(xdut.out11) v(xdut.out12) v(xdut.out13) v(xdut.out14) v(xdut.out15)
++ v(xdut.outb0) v(xdut.outb1) v(xdut.outb2) v(xdut.outb3) v(xdut.outb4) v(xdut.outb5) v(xdut.outb6) v(xdut.outb7) v(xdut.outb8) v(xdut.outb9) v(xdut.outb10) v(xdut.outb11) v(xdut.outb12) v(xdut.outb13) v(xdut.outb14) v(xdut.outb15)
 
 .control
 tran 10p $&t_stop 0 0.2n
@@ -36,6 +38,8 @@ set wr_vecnames
 wrdata access.txt v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.pre_n) v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.out4) v(xdut.out5) v(xdut.out6) v(xdut.out7) v(xdut.out8) v(xdut.out9) v(xdut.out10) v(xdut.out11) v(xdut.out12) v(xdut.out13) v(xdut.out14) v(xdut.out15)
++ v(xdut.outb0) v(xdut.outb1) v(xdut.outb2) v(xdut.outb3) v(xdut.outb4) v(xdut.outb5) v(xdut.outb6) v(xdut.outb7) v(xdut.outb8) v(xdut.outb9) v(xdut.outb10) v(xdut.outb11) v(xdut.outb12) v(xdut.outb13) v(xdut.outb14) v(xdut.outb15)
 
 * RAILS DURING THE READS
 * Partition 1 holds the ones and partition 2 the zeros.

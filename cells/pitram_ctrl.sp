@@ -4,7 +4,7 @@
 + AR0 AR1 AR2 AR3 ALLR DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 GUARDR
 + WLEN PRE_N SAEG WPULSE VDD VSS
 * CLOCK
-* one buf_8 drives the 24 flop clock pins
+* one buf_8 drives the 25 flop clock pins
 XCK CK CLK VDD VSS sg13g2_buf_8
 
 * PIN OR ENGINE
@@ -68,14 +68,18 @@ XRST ACTRST_N ENDS RST_N VDD VSS sg13g2_nor2b_1
 XWLEN WLEN ACT VDD VSS sg13g2_buf_2
 
 * PRECHARGE RELEASE
-* In a margin read the wordline opens about 2 ns before precharge is released. The cell is read-stressed
-* with its bitlines held at VDD, so a cell that flips on a long read shows the wrong split at SAE.
-XSTR NSTRESS WER GUARDR VDD VSS sg13g2_nand2b_1
+* In a margin read precharge is released about 1.2 ns after ACT at tt, with the wordline up for 0.9 ns of it.
+* The cell is read-stressed with its bitlines held at VDD, so a cell that flips on a long read shows the wrong
+* split at SAE.
+* ACTREL is ACT for every access but a margin read, in which it stays low. It is registered from the flops'
+* inputs on the same edge as ACT, so no gate races ACT and precharge never opens before the stress ends.
+XSTR NSTRESSD WEM GUARD VDD VSS sg13g2_nand2b_1
+XREL RELD CEM NSTRESSD VDD VSS sg13g2_and2_1
+XRREL ACTREL CK RELD ACTRST_N VDD VSS sg13g2_dfrbpq_1
 XDLY1 ACTD1 ACT VDD VSS sg13g2_dlygate4sd3_1
 XDLY2 ACTD2 ACTD1 VDD VSS sg13g2_dlygate4sd3_1
 XDLY3 ACTD3 ACTD2 VDD VSS sg13g2_dlygate4sd3_1
-XOPR PREOK ACTD3 NSTRESS VDD VSS sg13g2_or2_1
-XAPR PREI ACT PREOK VDD VSS sg13g2_and2_1
+XAPR PREI ACT ACTD3 ACTREL VDD VSS sg13g2_a21o_1
 XBPR PRE_N PREI VDD VSS sg13g2_buf_8
 
 * STROBES

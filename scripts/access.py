@@ -7,10 +7,14 @@ import numpy as np
 
 BITS = 16
 UNSETTLED_NS = 10.0
+UNDECIDED_PS = -1000.0
 REQUIRED = (["time", "clk", "ce", "we"]
             + [f"a{bit}" for bit in range(4)]
             + [f"d{bit}" for bit in range(BITS)]
             + [f"q{bit}" for bit in range(BITS)])
+SENSE = (["pre_n"]
+         + [f"out{bit}" for bit in range(BITS)]
+         + [f"outb{bit}" for bit in range(BITS)])
 
 
 class InputError(Exception):
@@ -18,13 +22,14 @@ class InputError(Exception):
 
 
 def vector_name(name):
+    """Lower case, without v() and without the instance path (v(xdut.pre_n) is pre_n)."""
     name = name.strip().lower()
     if name.startswith("v(") and name.endswith(")"):
         name = name[2:-1]
-    return name
+    return name.rsplit(".", 1)[-1]
 
 
-def read_waveforms(path):
+def read_waveforms(path, required=REQUIRED):
     try:
         with open(path) as handle:
             lines = [line for line in handle.read().splitlines() if line.strip()]
@@ -36,7 +41,7 @@ def read_waveforms(path):
         raise InputError(f"{path} holds fewer than two rows of data")
 
     names = [vector_name(name) for name in lines[0].split()]
-    missing = [name for name in REQUIRED if name not in names]
+    missing = [name for name in required if name not in names]
     if missing:
         raise InputError(f"{path} lacks the vectors {' '.join(missing)}")
 
@@ -55,7 +60,7 @@ def read_waveforms(path):
         raise InputError(f"{path} holds a value that is not finite")
     if np.any(np.diff(data[:, names.index("time")]) < 0):
         raise InputError(f"{path}: time runs backwards")
-    return {name: data[:, names.index(name)] for name in REQUIRED}
+    return {name: data[:, names.index(name)] for name in required}
 
 
 def crossing(time, values, index, threshold):
@@ -68,6 +73,45 @@ def rising_edges(time, values, threshold):
     above = values > threshold
     return [crossing(time, values, index, threshold)
             for index in np.nonzero(~above[:-1] & above[1:])[0]]
+
+
+def first_crossing(time, values, start, end, threshold, rising):
+    """Time of the first crossing in (start, end), or None."""
+    inside = np.nonzero((time > start) & (time < end))[0]
+    if inside.size < 2:
+        return None
+    above = values[inside] > threshold
+    into = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    if into.size == 0:
+        return None
+    return crossing(time, values, inside[into[0]], threshold)
+
+
+def sense_margin(waves, time, reads, threshold):
+    """Worst time in ps from a column's latch having decided to precharge coming back on.
+
+    A latch has decided once |OUT - OUTB| passes half the supply. A read whose precharge never returns,
+    or a column that has not decided by the end of the read, gives UNDECIDED_PS.
+    """
+    worst = None
+    for edge, end, _ in reads:
+        released = first_crossing(time, waves["pre_n"], edge, end, threshold, rising=True)
+        restored = None
+        if released is not None:
+            restored = first_crossing(time, waves["pre_n"], released, end, threshold, rising=False)
+        if restored is None:
+            print(f"access.py: precharge does not return in the read at {edge * 1e9:.3f} ns", file=sys.stderr)
+            return UNDECIDED_PS
+        for bit in range(BITS):
+            difference = np.abs(waves[f"out{bit}"] - waves[f"outb{bit}"])
+            decided = first_crossing(time, difference, edge, end, threshold, rising=True)
+            if decided is None:
+                print(f"access.py: column {bit} does not decide in the read at {edge * 1e9:.3f} ns",
+                      file=sys.stderr)
+                return UNDECIDED_PS
+            margin = (restored - decided) * 1e12
+            worst = margin if worst is None else min(worst, margin)
+    return worst
 
 
 def settle(time, values, start, end, expected, threshold):
@@ -91,7 +135,7 @@ def settle(time, values, start, end, expected, threshold):
     return crossing(window_time, window_values, into[-1], threshold) - start, True
 
 
-def measure(waves, vdd):
+def measure(waves, vdd, sense=False):
     threshold = vdd / 2
     time = waves["time"]
 
@@ -142,18 +186,23 @@ def measure(waves, vdd):
             print(f"access.py: q never {'rose' if direction else 'fell'} into a read value",
                   file=sys.stderr)
 
-    return {
+    figures = {
         "t_access_ns": max(worst.values()),
         "t_access_rise_ns": worst[True],
         "t_access_fall_ns": worst[False],
         "bit_errors": errors,
     }
+    if sense:
+        figures["sense_margin_ps"] = sense_margin(waves, time, reads, threshold)
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Clock-to-Q access time of the read bench.")
     parser.add_argument("waveforms", nargs="?", help="wrdata file (default $SIGNOFF_DIR/access.txt)")
     parser.add_argument("--vdd", type=float, default=None, help="supply in volts (default $SIGNOFF_VDD)")
+    parser.add_argument("--sense", action="store_true",
+                        help="also the sense margin, from pre_n and every column's OUT and OUTB")
     arguments = parser.parse_args(argv)
 
     try:
@@ -171,7 +220,8 @@ def main(argv=None):
                 raise InputError("no waveform file and no SIGNOFF_DIR")
             path = os.path.join(os.environ["SIGNOFF_DIR"], "access.txt")
 
-        figures = measure(read_waveforms(path), vdd)
+        required = REQUIRED + SENSE if arguments.sense else REQUIRED
+        figures = measure(read_waveforms(path, required), vdd, arguments.sense)
     except (InputError, ValueError) as error:
         print(f"access.py: {error}", file=sys.stderr)
         return 1
@@ -179,6 +229,8 @@ def main(argv=None):
     for name in ("t_access_ns", "t_access_rise_ns", "t_access_fall_ns"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"bit_errors = {figures['bit_errors']}")
+    if arguments.sense:
+        print(f"sense_margin_ps = {figures['sense_margin_ps']:.1f}")
     return 0
 
 

@@ -11,7 +11,11 @@ PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 EDGE = 50e-12
 NAMES = (["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)]
-         + [f"d{bit}" for bit in range(16)] + [f"q{bit}" for bit in range(16)])
+         + [f"d{bit}" for bit in range(16)] + [f"q{bit}" for bit in range(16)]
+         + ["xdut.pre_n"] + [f"xdut.out{bit}" for bit in range(16)] + [f"xdut.outb{bit}" for bit in range(16)])
+DECIDE = 1.2e-9
+RELEASE = 0.5e-9
+RESTORE = 2.0e-9
 
 
 def edge_time(index):
@@ -25,6 +29,9 @@ class Bench:
         self.vdd = vdd
         self.end = FIRST_EDGE + cycles * PERIOD
         self.points = {name: [(-1.0, 0.0)] for name in NAMES}
+        for bit in range(16):
+            self.points[f"xdut.out{bit}"] = [(-1.0, vdd)]
+            self.points[f"xdut.outb{bit}"] = [(-1.0, vdd)]
         for index in range(cycles):
             rise = edge_time(index)
             fall = rise + PERIOD / 2
@@ -35,7 +42,11 @@ class Bench:
         before = self.points[name][-1][1]
         self.points[name] += [(at - ramp / 2, before), (at + ramp / 2, self.vdd if high else 0.0)]
 
-    def access(self, index, address, write, data=0):
+    def access(self, index, address, write, data=0, decide=None, restore=RESTORE):
+        """A read's sense amplifiers decide DECIDE after the edge unless decide maps a bit to its own delay.
+
+        A decision delay of None leaves that latch undecided, and a restore of None keeps precharge off.
+        """
         # pins change half a cycle before the edge
         at = edge_time(index) - PERIOD / 2
         self.level("ce", at, True)
@@ -45,6 +56,22 @@ class Bench:
         for bit in range(16):
             self.level(f"d{bit}", at, data >> bit & 1)
         self.level("ce", edge_time(index) + PERIOD / 2 - EDGE, False)
+        if not write:
+            self.sense(index, decide or {}, restore)
+
+    def sense(self, index, decide, restore):
+        edge = edge_time(index)
+        self.level("xdut.pre_n", edge + RELEASE, True)
+        if restore is not None:
+            self.level("xdut.pre_n", edge + restore, False)
+        reset = edge + (restore if restore is not None else RESTORE) + 0.3e-9
+        for bit in range(16):
+            delay = decide.get(bit, DECIDE)
+            if delay is not None:
+                # one side falls, by bit parity so both sides are exercised
+                side = "xdut.outb" if bit % 2 else "xdut.out"
+                self.level(f"{side}{bit}", edge + delay, False, ramp=100e-12)
+                self.level(f"{side}{bit}", max(reset, edge + delay + 0.2e-9), True, ramp=100e-12)
 
     def q(self, bit, crossing, high, ramp=100e-12):
         self.level(f"q{bit}", crossing, high, ramp)
@@ -280,6 +307,84 @@ def test_garbled(tmp_path, damage):
         lines = lines[:1]
     path.write_text("\n".join(lines) + "\n")
     assert_refused(*run("--vdd", 1.2, path))
+
+
+# SENSE MARGIN
+def test_sense_margin_known(tmp_path):
+    bench = two_words()
+    bench.access(2, 3, False, decide={9: 1.7e-9})
+    settle_word(bench, 2, 0x0000, 0x00ff, 1.0e-9, 1.0e-9)
+    bench.access(3, 5, False)
+    settle_word(bench, 3, 0x00ff, 0xff00, 1.0e-9, 1.0e-9)
+
+    code, figures, _ = run("--sense", "--vdd", 1.2, bench.write(tmp_path / "access.txt"))
+    assert code == 0
+    assert figures["sense_margin_ps"] == pytest.approx(300.0, abs=5.0)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_sense_margin_worst_regardless_of_order(tmp_path, worst_first):
+    decisions = [{3: 1.6e-9}, {12: 1.75e-9}]
+    if not worst_first:
+        decisions.reverse()
+    bench = two_words()
+    bench.access(2, 3, False, decide=decisions[0])
+    settle_word(bench, 2, 0x0000, 0x00ff, 1.0e-9, 1.0e-9)
+    bench.access(3, 5, False, decide=decisions[1])
+    settle_word(bench, 3, 0x00ff, 0xff00, 1.0e-9, 1.0e-9)
+
+    code, figures, _ = run("--sense", "--vdd", 1.2, bench.write(tmp_path / "access.txt"))
+    assert code == 0
+    assert figures["sense_margin_ps"] == pytest.approx(250.0, abs=5.0)
+
+
+def test_latch_after_precharge_is_negative(tmp_path):
+    bench = two_words()
+    bench.access(2, 3, False, decide={4: 2.3e-9})
+    settle_word(bench, 2, 0x0000, 0x00ff, 1.0e-9, 1.0e-9)
+
+    code, figures, _ = run("--sense", "--vdd", 1.2, bench.write(tmp_path / "access.txt"))
+    assert code == 0
+    assert figures["sense_margin_ps"] == pytest.approx(-300.0, abs=5.0)
+
+
+def test_undecided_latch(tmp_path):
+    bench = two_words()
+    bench.access(2, 3, False)
+    settle_word(bench, 2, 0x0000, 0x00ff, 1.0e-9, 1.0e-9)
+    bench.access(3, 5, False, decide={15: None})
+    settle_word(bench, 3, 0x00ff, 0xff00, 1.0e-9, 1.0e-9)
+
+    code, figures, stderr = run("--sense", "--vdd", 1.2, bench.write(tmp_path / "access.txt"))
+    assert code == 0
+    assert figures["sense_margin_ps"] == -1000.0
+    assert "column 15" in stderr
+
+
+def test_precharge_never_returns(tmp_path):
+    bench = two_words()
+    bench.access(2, 3, False, restore=None)
+    settle_word(bench, 2, 0x0000, 0x00ff, 1.0e-9, 1.0e-9)
+
+    code, figures, stderr = run("--sense", "--vdd", 1.2, bench.write(tmp_path / "access.txt"))
+    assert code == 0
+    assert figures["sense_margin_ps"] == -1000.0
+    assert "precharge" in stderr
+
+
+@pytest.mark.parametrize("column", ["xdut.pre_n", "xdut.outb7"])
+def test_missing_sense_column(tmp_path, column):
+    path = good_bench().write(tmp_path / "access.txt", drop=(column,))
+    assert_refused(*run("--sense", "--vdd", 1.2, path))
+
+
+def test_pins_alone_without_sense(tmp_path):
+    sense = ["xdut.pre_n"] + [f"xdut.out{bit}" for bit in range(16)] + [f"xdut.outb{bit}" for bit in range(16)]
+    path = good_bench().write(tmp_path / "access.txt", drop=sense)
+    code, figures, _ = run("--vdd", 1.2, path)
+    assert code == 0
+    assert figures["t_access_ns"] == pytest.approx(1.0, abs=0.01)
+    assert "sense_margin_ps" not in figures
 
 
 def test_no_supply(tmp_path):
