@@ -2,7 +2,7 @@ Whole PITRAM macro with one weak cell: reset, calibration, then 16 reads of the 
 .include cells/pitram.sp
 .include benches/calibrate_stimulus.inc
 .csparam vhalf = {vdd / 2}
-.option klu method=gear trtol=20 reltol=1e-3 abstol=1e-10 vntol=1e-5
+.include benches/macro_options.inc
 
 * SUPPLIES
 VDD vdd 0 {vdd}

@@ -2,7 +2,7 @@ Whole PITRAM macro: reset, calibration with no weak cell, 16 writes and 16 reads
 .include cells/pitram.sp
 .include benches/function_stimulus.inc
 .csparam vhalf = {vdd / 2}
-.option klu method=gear trtol=20 reltol=2e-3 abstol=1e-10 vntol=1e-5
+.include benches/macro_options.inc
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -20,12 +20,28 @@ XDUT clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d
 * Q LOADS
 .include benches/q_loads.inc
 
-.save v(clk) v(rst_n) v(cal_done) v(rail0) v(rail1) v(rail2) v(rail3) v(expected)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(clk) v(rst_n) v(cal_done) v(rail0) v(rail1) v(rail2) v(rail3) v(expected) v(ce) v(we)
++ v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
++ v(d13) v(d14) v(d15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xcore.vvdd0) v(xdut.xcore.vvdd1) v(xdut.xcore.vvdd2) v(xdut.xcore.vvdd3)
 
 .control
+* TIGHT RUN
+* With tight = 1 the bench runs at gear and reltol 1e-4 as the reference of make options-compare. That
+* takes several times the CPU, so it runs on four threads, which change only the rounding.
+if tight ne 0
+  option method=gear trtol=7 reltol=1e-4 abstol=1e-12 vntol=1e-6
+  set num_threads=4
+end
 tran 50p $&t_stop 0 1n
 .include benches/macro_checks.inc
+
+* ACCESS
+* scripts/access.py replays the pin accesses, so calibration, with CE low at the pins, is passed over.
+set wr_singlescale
+set wr_vecnames
+wrdata access.txt v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

@@ -90,6 +90,43 @@ Whole macro
 - **Control-language max.** ``max(done_high)`` failed because the kit's models define a two-argument
   function ``max``, which hides the vector function. The checks use ``vecmax``.
 
+Run time and solver options
+---------------------------
+
+The figures below are Newton iterations and time points of the first 100 ns of the function bench at tt
+(schematic array, one thread), run by ngspice directly on signoff's deck. Iterations, not seconds, are
+compared, because the machine was shared and device load is 92 % of the time.
+
+=========================================================  ==========  ================  =========
+options                                                    iterations  accepted/rejected  result
+=========================================================  ==========  ================  =========
+gear, trtol 20, reltol 2e-3, vntol 1e-5 (as landed)        7,868       1,551 / 518       ran
+trap, trtol 7, reltol 5e-3, vntol 1e-4                     4,494       799 / 182         ran
+same with itl4 = 30                                        4,494       799 / 182         ran
+same with 200 ps bridge edges instead of 50 ps             4,436       787 / 175         ran
+same with a 0.25 ns largest step                           5,397       978 / 177         ran
+gear, trtol 7, reltol 5e-3, vntol 1e-4                     5,404       1,082 / 251       ran
+trap, reltol 1e-2                                          ..          ..                stopped at 47 ns
+trap, reltol 5e-3, xtrtol 7                                4,449       492 / 28          ran
+trap, reltol 5e-3, xtrtol 3                                4,126       573 / 52          ran
+gear, reltol 2e-3, vntol 1e-5, xtrtol 7                    4,940       744 / 143         ran
+trap, reltol 2e-3, vntol 1e-5, xtrtol 7                    ..          ..                stopped at 55 ns
+gear, reltol 5e-3, vntol 1e-4, xtrtol 7                    ..          ..                stopped at 47 ns
+gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1,806     ran
+=========================================================  ==========  ================  =========
+
+- **Rejected time points.** A quarter of the time points were rejected. A larger Newton limit (itl4 = 30)
+  left every count unchanged, so none of them is a Newton failure: they are truncation-error rejections.
+  Slower bridge edges and a smaller largest step did not remove them either. The cause is in the log
+  line "Reducing trtol to 1 for xspice 'A' devices": the engine's d_cosim model and its bridges make
+  ngspice cut trtol to 1 for the whole circuit, so the trtol of the option line (20 as landed) never
+  applied. At trtol 1 every clocked edge that starts after a quiet stretch overshoots its first step.
+  ngspice's control variable xtrtol sets the value kept for XSPICE circuits. At xtrtol 7 the
+  rejections fall from 182 to 28, but Newton needs 8.5 iterations a point instead of 4.6, so the cost
+  stays, and two looser settings stopped with "timestep too small" within 60 ns. The whole-macro decks
+  therefore keep ngspice's trtol of 1 and take their gain from trapezoidal integration and the wider
+  reltol and vntol, which are held against the tight run (below).
+
 Calibration engine
 ------------------
 
