@@ -203,6 +203,7 @@ meas tran q3 find v(q) at=$&t_look3
 let split_normal_mv = split_normal * 1000
 let split_guard_mv = split_guard * 1000
 let split_wrong_mv = split_wrong * 1000
+let normal_guard_ratio = split_normal / split_guard
 let guard_pass = q1 gt half
 let normal_read = q2 gt half
 let guard_wrong = q3 lt half
@@ -213,7 +214,7 @@ let t_sae_normal_ps = (t_sae2 - t_start2) * 1e12
 let t_done_guard_ps = (t_done1 - t_sae1) * 1e12
 let t_done_normal_ps = (t_done2 - t_sae2) * 1e12
 let t_restore_ps = (t_end2 - t_done2) * 1e12
-print split_normal_mv split_guard_mv split_wrong_mv normal_read guard_pass guard_wrong pre_glitches
+print split_normal_mv split_guard_mv split_wrong_mv normal_guard_ratio normal_read guard_pass guard_wrong pre_glitches
 print t_stress_ps t_wl_normal_ps t_sae_normal_ps t_sae_guard_ps t_done_normal_ps t_done_guard_ps t_restore_ps
 .endc
 .end

@@ -10,6 +10,7 @@ EDGE_NS = 0.05
 RELEASE_NS = 12.0       # RST_N rises between edges 0 and 1
 USER_START_EDGE = 80    # past the 78 edges of a calibration with one failing partition
 CHECK_NS = 9.0          # Q is compared just before the next edge
+CELL_HIGH = "{vdd - vddl_drop}"  # a cell's high node on VDDL
 
 
 def edge_ns(index):
@@ -26,11 +27,37 @@ def checkerboard_inverse(address):
     return 0xAAAA if address % 2 == 0 else 0x5555
 
 
+def checkerboard(address):
+    return checkerboard_inverse(address) ^ 0xFFFF
+
+
+def array_state(array, pattern):
+    """.ic lines that start every cell of the extracted array in a pattern (x1/q is x1_q there)."""
+    lines = ["* ARRAY STATE AT THE START",
+             "* Without these the operating point leaves every cell of the symmetric array at its metastable point,",
+             "* where it draws crowbar current until all 256 cells resolve together at some later step."]
+    for row in range(16):
+        cells = []
+        for column in range(16):
+            q, qb = (CELL_HIGH, 0) if (pattern(row) >> column) & 1 else (0, CELL_HIGH)
+            cells.append(f"v({array}.xr{row}c{column}_q)={q} v({array}.xr{row}c{column}_qb)={qb}")
+        lines.append(".ic " + " ".join(cells[:4]))
+        lines += ["+ " + " ".join(cells[start:start + 4]) for start in range(4, 16, 4)]
+    return lines
+
+
+# The core benches start from the pattern that calibration leaves. The whole macro powers up in the
+# checkerboard, so the engine's first pass on VDDH must flip every cell.
+CORE = ("xdut.xarray", checkerboard_inverse)
+MACRO = ("xdut.xcore.xarray", checkerboard)
+
+
 class Stimulus:
     """Pin levels per edge. Pins change half a period before the edge that samples them."""
 
-    def __init__(self, end_edge):
+    def __init__(self, end_edge, array):
         self.end_edge = end_edge
+        self.array = array
         self.pins = {"ce": {}, "we": {}, **{f"a{bit}": {} for bit in range(4)}, **{f"d{bit}": {} for bit in range(16)}}
         self.checks = []
 
@@ -71,6 +98,7 @@ class Stimulus:
             lines.append("* EXPECTED WORD")
             lines.append("* A reference for the Q checks only. It connects to nothing in the circuit.")
             lines.append(f"VEXPECT expected 0 pwl({self.expected_pwl()})")
+        lines += array_state(*self.array)
         lines.append(f".csparam t_first_check = {self.checks[0][0] * 1e-9 if self.checks else 0:g}")
         lines.append(f".csparam checks = {len(self.checks)}")
         lines.append(f".csparam t_stop = {edge_ns(self.end_edge) * 1e-9:g}")
@@ -78,7 +106,7 @@ class Stimulus:
 
 
 def function():
-    stimulus = Stimulus(USER_START_EDGE + 32)
+    stimulus = Stimulus(USER_START_EDGE + 32, MACRO)
     for address in range(16):
         stimulus.access(USER_START_EDGE + address, True, address, word(address))
     for address in range(16):
@@ -89,7 +117,7 @@ def function():
 
 
 def calibrate():
-    stimulus = Stimulus(USER_START_EDGE + 16)
+    stimulus = Stimulus(USER_START_EDGE + 16, MACRO)
     for address in range(16):
         index = USER_START_EDGE + address
         stimulus.access(index, False, address)
@@ -99,7 +127,7 @@ def calibrate():
 
 def read():
     """Q swings both ways on every bit: all ones from partition 1, then all zeros from partition 2."""
-    stimulus = Stimulus(7)
+    stimulus = Stimulus(7, CORE)
     stimulus.access(1, True, 5, 0xFFFF)
     stimulus.access(2, True, 10, 0x0000)
     for index, address in ((3, 5), (4, 10), (5, 5), (6, 10)):
@@ -108,8 +136,8 @@ def read():
 
 
 def power():
-    """Ten writes and ten reads, alternating, over all four partitions."""
-    stimulus = Stimulus(22)
+    """Ten writes and ten reads, alternating, over all four partitions, from the array as calibrated."""
+    stimulus = Stimulus(22, CORE)
     for cycle in range(10):
         address = (cycle * 5) % 16
         stimulus.access(2 + 2 * cycle, True, address, word(address))
@@ -119,7 +147,7 @@ def power():
 
 def standby():
     """One write into each partition, then the clock stops."""
-    stimulus = Stimulus(6)
+    stimulus = Stimulus(6, CORE)
     for partition in range(4):
         address = 4 * partition + partition
         stimulus.access(1 + partition, True, address, word(address))

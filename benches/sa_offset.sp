@@ -49,10 +49,10 @@ while mode lt 3
   if mode eq 2
     alter vdexp dc = 0
   end
-  let low = -0.128
-  let high = 0.128
+  let low = -0.512
+  let high = 0.512
   let step = 0
-  while step lt 9
+  while step lt 11
     let middle = (low + high) / 2
     let bl_level = -0.06 + middle / 2
     let blb_level = -0.06 - middle / 2

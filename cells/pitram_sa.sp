@@ -24,15 +24,17 @@ XRSTS SIDE SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XRSTSB SIDEB SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 
 * MARGIN MODE
-* With GUARD = 1 a gate-at-VDD branch adds current to the side that answers against DEXP,
-* so the cell must beat it by about 40 mV. Both branches are always present to keep normal reads symmetric.
-* Both branch gates come from equal inverters, since the falling MID node kicks the gate down.
+* With GUARD = 1 a gate-at-VDD branch adds current to the side that answers against DEXP, so the cell must
+* beat a designed offset. Both branches are always present to keep normal reads symmetric, and both gates
+* come from equal inverters, since the falling MID node kicks the gate down.
 XPDXB DEXPB DEXP VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XNDXB DEXPB DEXP VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPDX DEXPR DEXPB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XNDX DEXPR DEXPB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XGDR SIDE GUARD MIDR VSS sg13_lv_nmos w=1.30u l=0.30u ng=1
-XEDR MIDR DEXPR TAIL VSS sg13_lv_nmos w=1.30u l=0.30u ng=1
-XGDL SIDEB GUARD MIDL VSS sg13_lv_nmos w=1.30u l=0.30u ng=1
-XEDL MIDL DEXPB TAIL VSS sg13_lv_nmos w=1.30u l=0.30u ng=1
+* 7.5 um sets the offset to 106 mV at ss and 135 mV at tt, so a cell that just passes the margin read
+* still splits about 50 mV at the normal tap (guard_band row)
+XGDR SIDE GUARD MIDR VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
+XEDR MIDR DEXPR TAIL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
+XGDL SIDEB GUARD MIDL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
+XEDL MIDL DEXPB TAIL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
 .ends

@@ -45,6 +45,30 @@ Column
   offset, so the taps must track the cell better (a corner item, listed as pending).
 - **Taps retuned.** The larger sense amplifier loads the bitlines more and its weaker tail lightens SAE,
   so stage 1 of the chain went to L 0.55 um.
+- **Delay bench against the wrong start.** The first delay bench released precharge and opened the
+  wordline together at ACT, and started the chain at ACT. The macro starts it at PRE_N, and in a margin
+  read the wordline has been open for about 0.9 ns before release. With pitram_ctrl, the row decoder and
+  the full strobe loads in the bench, the splits at ss are 359 mV (normal) and 687 mV (short) instead of
+  52 and 15.9 mV. The calibrate bench was right, and both delay goals hold at all five corners
+  (schematic, ``delay`` at each corner).
+- **Margin read no stricter than a normal read.** Because the wordline is already open when precharge
+  is released, the margin read integrates about twice the split of a normal read (687 against 359 mV at
+  ss). With the 28 mV offset of the first cut, a cell with 4 % of the nominal read current passed the
+  margin read and then split about 15 mV in a normal read, against a sense-amplifier offset sigma of
+  8 mV. No tap change fixes that, because the fixed path from PRE_N to SAEG takes about 820 ps at ss. The
+  margin branch went from 1.3 um to 7.5 um (offset 106 mV at ss, 135 mV at tt) and the normal tap from
+  D5 to D7 (ratio of normal to margin split 0.52 at ss). A cell that just passes the margin read now
+  splits at least 48 mV at the normal tap, six offset sigmas. The guard_band row holds that ratio at 0.45
+  or more at every corner.
+- **Sense taps set little of SAE.** Taking both taps from the first chain stage (the planted
+  sense-timing fault) lowers the nominal normal split only from 693 to 575 mV at tt and from 359 to
+  231 mV at ss, because the fixed path from PRE_N to SAEG sets most of the strobe time. No split row
+  catches it. It lowers the ratio of normal to margin split at ss from 0.52 to 0.41, which the
+  guard_band row catches.
+- **Read end under mismatch.** DONE of column 0 ends every read, but at ss precharge returns about 980 ps
+  after DONE. Over 20 mismatch samples at ss the worst time from any column's latch deciding to
+  precharge returning is 979 ps (extracted array, ``read --samples 20`` at ss), so no completion tree was
+  added.
 - **Control-language traps.** In ngspice's control language ``<`` and ``>`` redirect output, so ``lt``
   and ``gt`` are used, and vectors made by ``let`` vanish with each ``tran``, so the offset search keeps its
   state in the ``const`` plot.
@@ -84,9 +108,19 @@ Whole macro
   d_cosim model's own ``delay``, which sits in ngspice's event queue, and a 260 ns run printed none.
 - **Precharge glitch on the first margin read.** In the tt run to 260 ns the first margin read after a
   write released precharge with ACT at 0.53 ns and took it back until the stress delay ended at 1.64 ns,
-  because GUARDR and WER settle about 0.14 ns after ACT and the stress gate still saw the write. The
-  read itself was right, since precharge is on again for the whole stress, but the gate is a race. It is
-  left open for the corner work, where the stress enable should come from the flops' inputs.
+  because GUARDR and WER settle about 0.14 ns after ACT and the stress gate still saw the write. A
+  second access flop, ACTREL, now registers CE and "not a margin read" from the flops' inputs on the
+  same edge as ACT, and an a21o releases precharge on ACTREL, or on ACT and ACTD3. The delay bench
+  counts no extra release at any corner (precharge_glitches row). The stress is about 50 ps shorter at
+  tt (0.88 ns).
+- **Cells left metastable at the operating point.** The symmetric array has no preferred state, so the
+  operating point left every cell at its metastable point (q and qb at 0.44 V on a 0.99 V rail in the
+  power bench). The cells drew about 330 uA of crowbar current from VDDL until they all tipped over
+  together, and in the power bench that step stopped the run with "timestep too small". The node that
+  ngspice named (selh0, then xbselh0.net1) is only the first node in equation order that couples to the
+  array. Every bench with the array now starts its cells with ``.ic`` on the extracted storage nets: the
+  core benches in the pattern that calibration leaves, the whole macro in the checkerboard, so the
+  engine's first pass flips every cell.
 - **Control-language max.** ``max(done_high)`` failed because the kit's models define a two-argument
   function ``max``, which hides the vector function. The checks use ``vecmax``.
 
@@ -126,6 +160,30 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   stays, and two looser settings stopped with "timestep too small" within 60 ns. The whole-macro decks
   therefore keep ngspice's trtol of 1 and take their gain from trapezoidal integration and the wider
   reltol and vntol, which are held against the tight run (below).
+
+Drawn array
+-----------
+
+- **Substrate tie too close to the pull-down.** The first cell put the shared tie on the column edge
+  0.40 um from the nMOS strip. KLayout reported pSD.j (pSD 0.30 um from an nMOS gate), pSD.k (0.25 um2
+  minimum pSD) and Act.d (0.122 um2 minimum active). The strip moved to 0.48 um from the edge, which
+  widened the cell from 4.60 to 4.76 um. The tie grew to 0.30 x 0.42 um, inside a 0.36 x 0.70 um pSD
+  shared by four cells.
+- **VDDL switch seen as a substrate tie.** In the first header the n-well started 0.05 um inside the
+  VDDL switch's active. LVS reported VDDL and VSS shorted through the substrate, and DRC gave NW.c and
+  NW.f. The well now starts 0.36 um outside the active, and the pSD over the switches and logic pMOS
+  grew to the 0.30 um gate enclosure of pSD.i.
+- **Lone via pads and 5 nm notches.** The bitline, wordline and VCELL pads of the first cell were
+  0.061 um2, under the 0.09 um2 Metal1 minimum, and the 0.20 um Metal2 lines left 5 nm notches where
+  they met 0.21 um via pads. Lone pads are now 0.21 x 0.43 um (0.38 um squares in via stacks), and every
+  line that meets a via pad is 0.21 um wide.
+- **Cross-coupling in a mirrored cell.** With the halves mirrored, both storage-node-to-gate wires must
+  cross the centre line. Q runs in Metal1 below the gate line to the far gate's pad, and QB in Metal2 to
+  the near gate's pad. The devices and poly stay mirrored, but the extracted storage nodes differ:
+  0.83 fF on Q against 1.28 fF on QB.
+- **Extracted wire loads.** The extraction gives 4.3 to 4.7 fF per bitline (the estimate was 8 fF) and
+  22 to 34 fF per wordline (estimate 5 fF), since the 4.76 um cell is wider than assumed and the VVDD
+  strap runs over the Metal3 wordline.
 
 Calibration engine
 ------------------

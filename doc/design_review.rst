@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second reading of the plan against the specification
-added three cases (C1 to C3). Each finding is kept below with its severity, what was done and the test or
-run that covers it. "Pending" means the covering run exists in CI but the row is not met yet, and "later"
+added three cases (C1 to C3). A review of the first landed macro added S1 to S3. Each finding is kept below
+with its severity, what was done and the test or run that covers it. "Pending" means the covering run exists in CI but the row is not met yet, and "later"
 means the covering part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
@@ -27,8 +27,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - A symmetric sense amplifier reads any split of the right sign, so a shortened pulse alone sets no
        threshold and a weak cell stays on VDDL.
      - high
-     - Margin mode in ``pitram_sa``: with GUARD = 1 a designed offset of about 40 mV against DEXP, the
-       registered write-data line, which carries the expected word during calibration reads.
+     - Margin mode in ``pitram_sa``: with GUARD = 1 a designed offset against DEXP, the registered
+       write-data line, which carries the expected word during calibration reads. The offset is now
+       106 mV at ss to 172 mV at ff (see R8).
      - ``delay`` (guard_pass, guard_wrong), ``sa_offset`` (guard_offset_mv), ``calibrate``.
    * - R3
      - Bridge defaults leave the engine blind at 1.08 V and half-drive both header gates.
@@ -41,7 +42,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - high
      - ``scripts/access.py`` prints 10 ns and counts bit errors for a bit that never settles right, and
        has its own tests. cal_cycles is the run's length if CAL_DONE never rises, and errors is 16.
-     - ``read``; ``tests/test_access.py``; the sense-timing fault (later).
+     - ``read``; ``tests/test_access.py``; the sense-timing fault, caught by the guard_band row.
    * - R5
      - About 4,100 PSP devices make each whole-macro run 14 to 28 minutes.
      - high
@@ -61,11 +62,16 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - ``calibrate``, ``function``, ``read``.
    * - R8
      - A delay chain on VDD does not track a cell on VDDL, so a cell that passes the guard read at 1.32 V
-       can misread at 1.08 V.
+       can misread at 1.08 V. The margin read also integrates about twice the split of a normal read,
+       because its wordline is open before precharge is released, so with a 28 mV offset a cell with
+       4 % of the nominal read current passed it and then split 15 mV in a normal read.
      - medium
-     - Taps and margin offset are to be sized from the delay bench's grid. Two recorded runs are planned.
-     - ``delay`` at all five corners. Its goals are pending: the normal split is 52 mV and the short
-       split 15.9 mV at ss. The grid and the recorded runs are later.
+     - Margin offset raised to 106 mV at ss (7.5 um branch) and the normal tap moved from D5 to D7, so a
+       cell that just passes the margin read splits at least 48 mV (six offset sigmas) at the normal tap.
+       The crossing runs hold the margin read at one supply or temperature against a long read at the
+       other.
+     - ``delay`` guard_band row (normal over margin split at least 0.45, every corner); ``make
+       crossing`` (recorded, results in ``doc/design_notes.rst``).
    * - R9
      - Precharge back on at SAE collapses the split while the latch integrates.
      - low
@@ -75,9 +81,10 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - R10
      - The smallest split is at sf in the cold.
      - low
-     - The delay bench runs at all five corners, and the goals bound the worst corner. The schematic puts
-       the smallest split at ss (52.0 mV normal, 15.9 mV short), below sf (103 mV, 48.6 mV).
-     - ``delay`` goals (every corner in CI, pending).
+     - The delay bench runs at all five corners, and the goals and the guard_band row bound the worst
+       corner.
+     - ``delay`` goals and rows at every corner. Through pitram_ctrl the smallest normal split is at
+       ss and sf (about 340 to 355 mV) and the smallest margin split at sf (663 mV).
    * - C1
      - A cell that flips on a long read but has normal read current passes the margin read, because each
        word is read once per pattern.
@@ -104,3 +111,27 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        wire load comes with the flow and stands in ``signoff/pending``.
      - ``logic`` bench (no gated edge for 20 cycles after CAL_DONE); ``power`` (p_engine_mw) and
        ``standby`` (i_engine_ua).
+   * - S1
+     - Ten whole-macro runs of about an hour each make CI 87 minutes, and the drawn array and faults add
+       more.
+     - high
+     - The rejected time points are truncation-error rejections under the trtol of 1 that ngspice sets
+       for any XSPICE device. The whole-macro decks share ``benches/macro_options.inc`` (trapezoidal,
+       reltol 5e-3, vntol 1e-4), chosen from a comparison against gear at reltol 1e-4, and every cell
+       starts from a set state instead of its metastable point.
+     - ``make options-compare`` and ``make cpu-time`` (figures in the README); the CI run time.
+   * - S2
+     - The delay bench gave a 15.9 mV margin split at ss against a 27.8 mV offset, yet the calibrate
+       bench kept three partitions on VDDL.
+     - high
+     - The delay bench now runs the macro's own pitram_ctrl: wordline before precharge release, the
+       chain started by PRE_N, DONE ending the read. The calibrate bench was right (687 mV at ss).
+     - ``delay`` at every corner: split_normal_read, guard_band and precharge_glitches rows, and the
+       goals.
+   * - S3
+     - DONE of column 0 ends every read, so under mismatch a slower column could still be deciding when
+       precharge returns.
+     - medium
+     - Measured, not changed: the worst margin from any column's latch decision to precharge returning
+       is 979 ps over 20 samples at ss, since precharge returns about 980 ps after DONE.
+     - ``read`` sense_margin stretch row at ss with 20 fixed-seed samples (extracted array).
