@@ -9,7 +9,7 @@ ENGINE := build/rtl/pitram_cal.vvp
 GATES := build/rtl/pitram_cal_gates.sp
 RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
 
-.PHONY: all engine generated sizing test pytest signoff typical calibrate-raised cpu-time clean
+.PHONY: all engine layout generated sizing test pytest signoff typical calibrate-raised cpu-time options-compare crossing clean
 
 # WHOLE MACRO AT TYPICAL
 all: engine
@@ -28,6 +28,11 @@ $(GATES): rtl/pitram_cal.sv rtl/synth_engine.tcl
 	mkdir -p $(dir $@)
 	yosys -q -l build/rtl/synth_engine.log -c rtl/synth_engine.tcl
 
+# DRAWN ARRAY
+layout:
+	$(PYTHON) layout/pitram_array.py
+	$(PYTHON) layout/rules.py
+
 # GENERATED SOURCES
 generated:
 	$(PYTHON) cells/make_array.py
@@ -42,7 +47,7 @@ test: engine pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: engine
+signoff: engine layout
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -59,12 +64,33 @@ calibrate-raised: engine
 	$(SIGNOFF) sim signoff/pitram.toml calibrate --corner tt --out build/recorded/calibrate-raised \
 		-D calibrate_args="--device XPDL --sign +"
 
+# The bar is 1.5 s of CPU per simulated ns for a whole-macro run at tt on one thread.
 cpu-time: engine
-	@for corner in tt ss; do \
-		start=$$(date +%s); \
-		$(SIGNOFF) sim signoff/pitram.toml calibrate --corner $$corner --out build/cpu-time/$$corner -j 1 >/dev/null; \
-		echo "calibrate at $$corner: $$(( $$(date +%s) - start )) s on one thread"; \
-	done
+	@$(PYTHON) scripts/cpu_time.py --stimulus benches/function_stimulus.inc --name "function at tt" -- \
+		$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/cpu-time/function
+
+# The function bench at the whole-macro options of benches/macro_options.inc against gear at reltol 1e-4.
+options-compare: engine
+	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/options/chosen
+	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --at tight=1 --out build/recorded/options/tight
+	$(PYTHON) scripts/compare_runs.py --vdd 1.2 build/recorded/options/chosen/spec/function/tt \
+		build/recorded/options/tight/spec/function/tt_tight_1.0
+
+# A cell that passes the margin read at one condition must not flip on a long read at another. One
+# signoff run a condition, two at a time, then the table of escape windows. About an hour on two cores.
+CROSSING_RUNS = $(shell $(PYTHON) scripts/crossing.py conditions)
+CROSSING_JOBS ?= 2
+
+crossing:
+	rm -rf build/crossing/runs
+	mkdir -p build/crossing/runs
+	-$(MAKE) -k -j $(CROSSING_JOBS) $(addprefix build/crossing/runs/,$(addsuffix .log,$(CROSSING_RUNS)))
+	$(PYTHON) scripts/crossing.py table build/crossing/runs --out build/crossing/table.md
+
+build/crossing/runs/%.log:
+	$(SIGNOFF) sim signoff/pitram.toml crossing --corner $(word 1,$(subst _, ,$*)) \
+		--at vdd=$(word 2,$(subst _, ,$*)) --at temp=$(word 3,$(subst _, ,$*)) \
+		--out build/crossing/runs/$* > $@ 2>&1
 
 clean:
 	rm -rf build
