@@ -9,7 +9,7 @@ ENGINE := build/rtl/pitram_cal.vvp
 GATES := build/rtl/pitram_cal_gates.sp
 RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
 
-.PHONY: all engine layout generated sizing test pytest signoff typical calibrate-raised cpu-time options-compare crossing clean
+.PHONY: all engine layout generated sizing test pytest signoff typical calibrate-raised cpu-time options-compare read-mismatch crossing clean
 
 # WHOLE MACRO AT TYPICAL
 all: engine
@@ -68,6 +68,11 @@ calibrate-raised: engine
 cpu-time: engine
 	@$(PYTHON) scripts/cpu_time.py --stimulus benches/function_stimulus.inc --name "function at tt" -- \
 		$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/cpu-time/function
+
+# S3: DONE of column 0 ends every read. The read bench at ss over 20 fixed-seed mismatch samples prints the
+# worst time from any column's latch decision to precharge returning (sense_margin_ps).
+read-mismatch: engine layout
+	$(SIGNOFF) sim signoff/pitram.toml read --corner ss --samples 20 -j 4 --out build/recorded/read-mismatch
 
 # The function bench at the whole-macro options of benches/macro_options.inc against gear at reltol 1e-4.
 options-compare: engine

@@ -3,7 +3,12 @@ Power of the PITRAM core at 100 MHz, alternating writes and reads, every partiti
 .include benches/power_stimulus.inc
 .csparam vsupply = {vdd}
 .csparam vlow = {vdd - vddl_drop}
-.option klu method=gear trtol=20 reltol=1e-3 abstol=1e-10 vntol=1e-5
+* SOLVER
+* At the whole-macro tolerances, whose larger steps this deck takes without the engine's XSPICE models, the
+* first write stopped with "timestep too small" at a node that moved with the equation order, so the solve
+* is badly conditioned. The suspect is the noise node of the kit's PSP devices, whose conductance reaches
+* 1e40 S. Gear at reltol 1e-4 runs through.
+.option klu method=gear reltol=1e-4
 
 * SUPPLIES
 * Pin drivers and Q loads sit on their own supply, so VDD and VDDL carry the macro alone.

@@ -37,4 +37,8 @@ XGDR SIDE GUARD MIDR VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
 XEDR MIDR DEXPR TAIL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
 XGDL SIDEB GUARD MIDL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
 XEDL MIDL DEXPB TAIL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
+* The branch's middle node floats between two off devices in normal reads, and a floating node stopped
+* mismatch runs with "timestep too small". A weak pull-up holds it at VDD while GUARD is low.
+XHMR MIDR GUARD VDD VDD sg13_lv_pmos w=0.15u l=0.50u ng=1
+XHML MIDL GUARD VDD VDD sg13_lv_pmos w=0.15u l=0.50u ng=1
 .ends

@@ -124,6 +124,25 @@ Whole macro
 - **Control-language max.** ``max(done_high)`` failed because the kit's models define a two-argument
   function ``max``, which hides the vector function. The checks use ``vecmax``.
 
+Power row
+---------
+
+- **Attempt 2: cells left metastable, then a badly conditioned solve.** Attempt 1 (above) stopped the
+  power deck at 65 ns. With the extracted array it stopped at 11.1 ns. The first cause was the cells'
+  metastable start (see the whole-macro entries): every cell tipped over together about 11 ns in, and
+  while balanced the array drew about 330 uA from VDDL, so the 0.267 mW of the first cut may hold some
+  of that current. With every cell set, the deck still stopped 0.3 to 1.2 ns after the first write's
+  edge, at 25.6 ns with trapezoidal integration and at 26.2 ns with gear, both at the whole-macro
+  tolerances. It ran past the write without the engine's gates, with a 20 ps step limit, or with the
+  core numbered ahead of the engine and pin buffers, and stopped on a static engine node when the
+  engine was numbered first. Newton failed even at a 1.25e-21 s step, so the linear solve is badly
+  conditioned. We suspect the noise node of the kit's PSP model, whose conductance is the inverse of a
+  quantity clipped at 1e-40, together with KLU's reuse of its pivot order. Gear at reltol 1e-4 runs the
+  deck through on one thread, and it now has that option line of its own: 0.376 mW at tt (0.373 mW core,
+  0.003 mW engine estimate, extracted array), over the 0.35 mW row. The same deck and options gave
+  0.330 mW on the schematic array with the 1.3 um margin branch and unset cells. Where the extra
+  0.046 mW goes is not measured yet, and the row stays open for its third attempt.
+
 Run time and solver options
 ---------------------------
 
@@ -160,6 +179,47 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   stays, and two looser settings stopped with "timestep too small" within 60 ns. The whole-macro decks
   therefore keep ngspice's trtol of 1 and take their gain from trapezoidal integration and the wider
   reltol and vntol, which are held against the tight run (below).
+
+Crossing runs
+-------------
+
+``make crossing`` holds the margin read at one condition against a long read at another. For each
+condition ``benches/margin_read.sp`` (the real pitram_ctrl, header, decoder, wordline driver and a column
+of 16 cells) bisects the largest lowered threshold on the weak cell's pull-down that still passes the
+margin read, and ``benches/weak_cell.sp`` the smallest that flips a long read on VDDL. The escape window is
+the first minus the second, in mV of threshold shift, and must be negative. The runs below were made on
+the schematic with the control of the ACTREL flop, the taps at D3 and D5 and the first margin offset of
+about 40 mV, before the 7.5 um margin branch and the D7 tap. An unflipped cell splits 690 to 1270 mV at
+SAE in these runs, far above either offset, so we expect the same edges with the new branch, but this was
+not rerun.
+
+=======  ============  ============  ============  ============
+process  1.08→1.32 V   1.32→1.08 V   -40→125 C     125→-40 C
+=======  ============  ============  ============  ============
+tt       -12.5         +19.5         +140.6        -135.2
+ss       -21.9         +25.8         +128.1        -121.9
+ff       -0.8          +7.0          +142.2        -135.9
+sf       -14.8         +17.2         +129.7        -125.8
+fs       -7.0          +16.4         +140.6        -130.5
+=======  ============  ============  ============  ============
+
+Each pair reads calibration → use. The temperature pairs run at 1.20 V for tt, 1.32 V for ff and 1.08 V
+for the others.
+
+- **Margin read blind to its own offset (attempt 1, the landed design).** A read-unstable cell that has
+  not flipped splits far more than the designed offset, so the offset decides nothing for this cell. The
+  margin read is a test of whether the cell flips within about 1 ns of stress and sensing, and it passes
+  up to the long-read flip threshold and 0.8 to 5.5 mV beyond it at every one of the 16 conditions. The
+  flip threshold is 16 to 26 mV deeper at 1.32 V than at 1.08 V and about 140 mV deeper at -40 C than at
+  125 C, so every calibration at 1.32 V or in the cold lets through cells that flip at the other end.
+  Ten of the 20 pairs are open, the worst by +142.2 mV (ff, -40 C to 125 C).
+- **Wordline on VDD during margin reads (attempt 2, on a copy).** Driving the selected wordline from VDD
+  instead of the partition rail makes the flip threshold 100 to 190 mV shallower in the long-read bench,
+  which would cover the supply pairs. The full margin read at ff 1.32 V still passes up to -281.2 mV in
+  the cold against a flip at -256.2 mV at 125 C (+25.0 mV), and at tt 1.2 V +7.0 mV. A read-stability
+  drift with temperature is therefore not closed by a stronger stress alone. Calibrating at the
+  operating temperature, or recalibrating (RST_N) once the die is warm, are the remaining options, and
+  they change the architecture. The guard band stays open in ``signoff/pending`` (crossing-window).
 
 Drawn array
 -----------

@@ -53,13 +53,20 @@ only if every cell passes, so a partition with a weak cell runs on VDDH and the 
 
 ## Operation
 
-After RST_N is released the engine writes the inverse checkerboard into every partition at once on VDDH,
-moves every partition to VDDL, and then tests one partition at a time: checkerboard and inverse are
-written and each word is read back with GUARD = 1. In a margin read the wordline opens about 1.3 ns (at
-tt) before precharge is released, so the cell is read-stressed with its bitlines held at VDD, and the sense
-amplifier is then strobed from the short tap with an offset of about 40 mV against the expected bit. A
-partition with any failing bit moves to VDDH and gets its last pattern rewritten there. CAL_DONE then rises, the engine's clock is gated off until the next reset, and the pins
-own the array. The engine compares a read's word at the second clock edge after it issued the read.
+After RST_N is released the engine writes the checkerboard's inverse into every partition at once on
+VDDH, moves every partition to VDDL, and then tests one partition at a time: checkerboard and inverse are
+written and each word is read back with GUARD = 1. In a margin read the wordline opens about 0.9 ns (at tt)
+before precharge is released, so the cell is read-stressed with its bitlines held at VDD, and the sense
+amplifier is then strobed from the short tap with a designed offset against the expected bit (106 mV at
+ss, 135 mV at tt, 172 mV at ff). Because the margin read integrates about twice the split of a normal
+read, a cell that just passes it still splits at least 48 mV, six offset sigmas, at the normal tap. A
+partition with any failing bit moves to VDDH and gets its last pattern rewritten there. CAL_DONE then
+rises, the engine's clock is gated off until the next reset, and the pins own the array. The engine
+compares a read's word at the second clock edge after it issued the read.
+
+The margin read does not yet cover a read-stability drift between conditions: a cell calibrated in the
+cold or at 1.32 V can pass and then flip on a read when hot or at 1.08 V (`make crossing`, listed as
+crossing-window in `signoff/pending`).
 
 ## Results
 
@@ -103,6 +110,29 @@ The plot is made by `doc/plot_calibration.py` from the raw file of the calibrate
 weak cell sits in row 6, so partition 1 fails its margin reads and moves to VDDH at about 330 ns, while the
 other three stay on VDDL. CAL_DONE rises after 78 cycles.
 
+## Drawn array
+
+The bitcell array and its four header pairs are drawn by `layout/pitram_array.py` (gdstk) under the kit's
+ordinary logic rules. The 6T cell is 4.76 x 1.36 um (6.47 um2 a bit), its two halves mirrored, and
+neighbouring cells share bitline, VSS, VCELL contacts and substrate ties. Bitlines run on Metal2, VSS on
+Metal1 along the column edges, and each wordline is poly strapped to Metal3 in every cell. Each partition
+has one Metal4 VVDD strap over its rows and its header, whose two 10-finger switches sit side by side
+beside the break-before-make logic. The block is 114.6 x 25.9 um (2,972 um2, 11.6 um2 a bit with the
+headers).
+
+| check | result | run |
+|---|---|---|
+| KLayout DRC (kit deck) | no violation | `signoff run signoff/pitram_array.toml` |
+| LVS (Magic and netgen) | 1,648 devices and 59 ports match | same |
+| extraction, capacitance only | 1,036 fF of wiring, 4.3 to 4.7 fF a bitline, 22 to 34 fF a wordline | same |
+| LU.b, N+ active to a substrate tie | 2.10 um (rule 20 um) | `make layout` (`layout/rules.py`) |
+| wide-metal spacing | Metal1 0.490 um (rule 0.22), Metal3 and Metal4 0.300 um (rule 0.24) | same |
+
+The read, standby, power, function and calibrate benches simulate this extraction in place of the
+schematic array. The planted fault of the layout (one VVDD strap shorted to VDD) is caught by LVS.
+
+![Drawn array with its four header pairs](doc/layout.png)
+
 ## Building and testing
 
 ```
@@ -111,9 +141,16 @@ make test       # pytest, then signoff run on every configuration in signoff/, t
 ```
 
 `make test` is the test command, and `.ci/run` installs what it needs and calls it. Other make targets:
-`sizing` (gm/ID and FO4 tables, committed under `sizing/`), `generated` (array and stimuli),
-`calibrate-raised` (recorded run with the other weak-cell shift), `cpu-time` (one calibrate run at tt and
-ss on one thread).
+
+| target | what it does |
+|---|---|
+| `layout` | draws the array with its headers into `build/layout/pitram_array.gds` and measures LU.b and the wide-metal spacing on it |
+| `generated` | types out the array netlist and the bench stimuli |
+| `sizing` | gm/ID and FO4 tables, committed under `sizing/` |
+| `cpu-time` | one function run at tt on one thread, with its CPU seconds per simulated ns |
+| `options-compare` | the function bench at tt with the whole-macro options and with gear at reltol 1e-4, side by side |
+| `crossing` | margin read at one supply or temperature against a long read at the other, 20 pairs (about an hour on two cores) |
+| `calibrate-raised` | the calibrate bench with the other weak-cell shift |
 
 ### Run time
 
@@ -138,6 +175,7 @@ of them in the array, set the cost of each time point.
 | ngspice 45 with d_cosim | every bench, the engine co-simulated through Icarus |
 | Icarus Verilog 13 | the engine under d_cosim and its own testbench |
 | Yosys with the slang front end | the engine's gates for the power and standby benches |
+| KLayout, Magic, netgen | the kit's DRC deck, extraction and LVS of the drawn array, run by signoff |
 | signoff 1.6 | the sign-off command: corners, sample runs, limits and the pending list |
 | Python 3 with pytest, numpy, matplotlib, gdstk | measurement scripts, generators, sizing sweeps, tests |
 | IHP SG13G2 kit | models and standard cells under `$PDK_ROOT/ihp-sg13g2` |
@@ -148,9 +186,10 @@ of them in the array, set the cost of each time point.
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf block, the generated array, the core and the top level |
 | `rtl/` | the calibration engine, its d_cosim wrapper, its testbench and its synthesis script |
+| `layout/` | the gdstk script that draws the array, the rule measurements and the layout plot |
 | `benches/` | ngspice decks, one per figure, and their generated stimuli |
-| `scripts/` | measurement scripts (access time, SNM, weak-cell window, calibrate command) |
+| `scripts/` | measurement scripts (access time, SNM, weak-cell window, calibrate and crossing commands, run comparison, CPU time) |
 | `sizing/` | gm/ID and FO4 sweeps and their generated tables |
-| `signoff/` | the locked limits, the project configuration and the pending list |
+| `signoff/` | the locked limits, the macro's configuration, the drawn array's configuration and the pending list |
 | `doc/` | design notes and the design review table |
-| `tests/` | pytest cases for the scripts and generators |
+| `tests/` | pytest cases for the scripts and generators, their inputs, and the planted faults |
