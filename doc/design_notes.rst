@@ -177,8 +177,19 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   ngspice's control variable xtrtol sets the value kept for XSPICE circuits. At xtrtol 7 the
   rejections fall from 182 to 28, but Newton needs 8.5 iterations a point instead of 4.6, so the cost
   stays, and two looser settings stopped with "timestep too small" within 60 ns. The whole-macro decks
-  therefore keep ngspice's trtol of 1 and take their gain from trapezoidal integration and the wider
-  reltol and vntol, which are held against the tight run (below).
+  therefore keep ngspice's trtol of 1.
+- **Trapezoidal integration not robust.** Trapezoidal integration at reltol 5e-3 and vntol 1e-4 ran the
+  function bench at tt through (schematic array, 73 cycles, no error, access 1.70 ns, 1,942 s of CPU for
+  1,125 ns on a machine loaded with 8 to 11 other runs). On the final circuit the calibrate bench at ss
+  stopped with "timestep too small, cause unrecorded" at 219 ns, and again at 98 ns once the floating
+  margin-branch nodes were held. The same deck with gear at reltol 2e-3 ran past both points. The
+  whole-macro decks therefore share gear at reltol 2e-3, vntol 1e-5 (the function bench's landed
+  options) in ``benches/macro_options.inc``, and the run-time bar of 1.5 s a simulated ns is not met.
+- **Floating margin-branch node.** In normal reads GUARD is low, so the node between a margin branch's
+  two devices floats whenever its DEXP device is off. Mismatch runs of the read bench at ss stopped with
+  "timestep too small" in 5 of 20 samples after the branch grew to 7.5 um. The failing sample ran through
+  with 1 Gohm from each middle node to VSS, and a weak pull-up (0.15/0.50 um) gated by GUARD now holds the
+  node at VDD in normal reads.
 
 Crossing runs
 -------------

@@ -154,19 +154,21 @@ make test       # pytest, then signoff run on every configuration in signoff/, t
 
 ### Run time
 
-Measured on this machine, which has 8 cores. Each ngspice run uses one thread. The runs below shared the
-cores with 10 to 14 other runs, so their wall times are longer than their CPU times.
+A whole-macro run costs about 3.5 s of CPU a simulated ns at tt on one thread, so each function or
+calibrate run takes about an hour of CPU and the ten of them set the CI run time. Nearly all of it is
+device load of the kit's PSP model (92 %), so the cost follows the Newton iterations. We found two causes
+of the rejected time points and the numerical stops:
 
-| run | CPU time | wall time |
-|---|---|---|
-| `calibrate --corner tt` (window search and whole macro, 965 ns) | 3,951 s | 1 h 36 min |
-| `calibrate --corner ss` | 4,090 s | 1 h 41 min |
-| `function --corner tt` (whole macro, 1,125 ns) | 3,676 s | 1 h 28 min |
-| `.ci/run` on a clean clone, 12 jobs, sharing the cores with 2 to 5 other runs for its first 80 minutes | 33,964 s | 1 h 27 min |
+- The engine's d_cosim model and its bridges make ngspice cut trtol to 1 for the whole circuit, so the
+  trtol of the option line never applied. Raising it back (the control variable xtrtol) removes most
+  rejections but not the iterations.
+- Every cell of the symmetric array left the operating point at its metastable point and tipped over
+  later, which stopped some runs with "timestep too small" and drew crowbar current. Every bench now
+  starts the cells from a set state.
 
-The ten whole-macro runs of a CI run take about 11 CPU hours, so on 8 cores a CI run lasts at least
-85 minutes, well over the 30 minutes that the plan aims at. The core's roughly 3,300 PSP devices, 1,536
-of them in the array, set the cost of each time point.
+Trapezoidal integration at reltol 5e-3 needed about 40 % fewer iterations, but stopped the calibrate
+bench at ss, so the whole-macro decks share gear at reltol 2e-3 in `benches/macro_options.inc` and the
+plan's bar of 1.5 s a simulated ns is not met. The measurements are in `doc/design_notes.rst`.
 
 ## Tools
 
