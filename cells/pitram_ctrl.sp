@@ -68,7 +68,7 @@ XRST ACTRST_N ENDS RST_N VDD VSS sg13g2_nor2b_1
 XWLEN WLEN ACT VDD VSS sg13g2_buf_2
 
 * PRECHARGE RELEASE
-* In a margin read precharge is released about 1.2 ns after ACT at tt, with the wordline up for 0.9 ns of it.
+* In a margin read precharge is released five delay stages after ACT, with the wordline up for most of it.
 * The cell is read-stressed with its bitlines held at VDD, so a cell that flips on a long read shows the wrong
 * split at SAE.
 * ACTREL is ACT for every access but a margin read, in which it stays low. It is registered from the flops'
@@ -79,7 +79,11 @@ XRREL ACTREL CK RELD ACTRST_N VDD VSS sg13g2_dfrbpq_1
 XDLY1 ACTD1 ACT VDD VSS sg13g2_dlygate4sd3_1
 XDLY2 ACTD2 ACTD1 VDD VSS sg13g2_dlygate4sd3_1
 XDLY3 ACTD3 ACTD2 VDD VSS sg13g2_dlygate4sd3_1
-XAPR PREI ACT ACTD3 ACTREL VDD VSS sg13g2_a21o_1
+* Five stages, not three: with three the stress was too short at ff, 125 C to flip a cell that flips on a
+* long read on VDDL, and that partition stayed on VDDL.
+XDLY4 ACTD4 ACTD3 VDD VSS sg13g2_dlygate4sd3_1
+XDLY5 ACTD5 ACTD4 VDD VSS sg13g2_dlygate4sd3_1
+XAPR PREI ACT ACTD5 ACTREL VDD VSS sg13g2_a21o_1
 XBPR PRE_N PREI VDD VSS sg13g2_buf_8
 
 * STROBES

@@ -70,45 +70,52 @@ crossing-window in `signoff/pending`).
 
 ## Results
 
-All figures are schematic simulations in ngspice 45 (PSP models of the kit, no layout parasitics). The run
-that made each one is named beside it, as `signoff sim signoff/pitram.toml BENCH --corner C`, or as a make
-target. Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off; the current state is
-SIGNOFF OPEN (spec 14 of 19 items passed, goals 1 of 3, in a `.ci/run` on a clean clone), and what is
-not met yet is listed in `signoff/pending`.
+Figures come from ngspice 45 with the kit's PSP models. The bitcell, column and control benches simulate
+schematics (with the kit's junction areas and estimated wire loads). The read, standby, power, function and
+calibrate benches simulate the drawn array's capacitance-only extraction with the periphery as schematic,
+and are marked "extracted array" below. The run that made each figure is named beside it, as
+`signoff sim signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 1eb4511. Only
+`signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run ended SIGNOFF FAIL: the calibrate bench at ff kept the weak cell's partition on VDDL. The
+margin read's stress now takes five delay stages instead of three (below), which the five-corner run has
+not yet confirmed. What else is not met is listed in `signoff/pending`.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
-| words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` |
-| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at all five | `calibrate` |
-| partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 0 at all five | `calibrate` |
-| words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 at all five | `calibrate` |
-| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.74 ns (ss, 125 C); 2.69 ns at -40 C | `read --corner ss` |
+| words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
+| read access in the function bench, clock to Q (function.t_access_ns) | | 2.05 ns | 3.28 ns (ss) | `function` (extracted array) |
+| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at ss, sf and fs; 73 at ff (the weak cell escaped, see below) | `calibrate` (extracted array) |
+| partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 1 at ff (missed), 0 at the other four | `calibrate` (extracted array) |
+| words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 at all five | `calibrate` (extracted array) |
+| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.26 ns (ss, 125 C); 3.23 ns at -40 C | `read --corner ss` (extracted array) |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` |
-| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.4 uA, of which 6.4 uA is the engine's estimate | `standby --corner ff` |
-| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.267 mW, of which 0.002 mW is the engine's estimate (not signed off, see below) | | `power --corner tt` |
-| bitline split at SAE, normal and short tap (delay) | goal 72 mV, goal above the margin offset | 224.7 mV, 136.8 mV | 52.0 mV, 15.9 mV (ss) | `delay` |
-| sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.1 mV | | `sa_offset --corner tt` |
-| designed margin offset (sa_offset.guard_offset_mv) | at most 60 mV | 39.8 mV | 57.5 mV (ff), 27.8 mV (ss) | `sa_offset` |
-| weak-cell window of the calibrate bench (lowered pull-down threshold) | | -423 to -398 mV | | `weak_window.py` through `calibrate` |
-| engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 (70 checks) | | `logic` |
+| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.5 uA, engine estimate included | `standby --corner ff` (extracted array) |
+| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.376 mW (open) | | `power --corner tt` (extracted array, run before the margin-branch pull-ups; the CI run timed out) |
+| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 634.7 mV | 336.1 mV (sf) | `delay` |
+| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.631 | 0.507 (ss) | `delay` |
+| extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` |
+| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1005.6 mV | 661.1 mV (sf) | `delay` |
+| designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 134.5 mV | 193.3 mV (ff), 105.8 mV (ss) | `sa_offset` |
+| sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 7.2 mV | | `sa_offset --corner tt` |
+| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1075 ps (ss, -40 C), 958 ps at 125 C; 979 ps worst of 20 samples | `read --corner ss` (extracted array); the samples by `make read-mismatch` with the first taps and offset |
+| engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` |
+| drawn array alone: standby, rail error (array_standby) | at most 2 uA, 10 mV | 0.0058 uA, 0.011 mV | 1.30 uA (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
 
-Every figure above comes from the schematic. The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V,
-27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share
-of power and standby current comes from its synthesised gates without wire load, so it is an estimate until
-the engine is routed.
+The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
+125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share of power and standby current comes
+from its synthesised gates without wire load, so it is an estimate until the engine is routed.
 
-The power figure was measured with ngspice's default thread count. Under signoff, which runs ngspice on one
-thread, the same deck stops at 65 ns with "timestep too small", so the power row is open in
-`signoff/pending`. So are the delay goals, whose splits are short at ss, the model, the engine's flow and
-every part not built yet (drawn array, planted faults, datasheet).
+The power row is open: 0.376 mW at tt before the last change to the sense amplifier, over the 0.35 mW
+limit, after two of its three attempts (`doc/design_notes.rst`). So is the guard band across conditions
+(crossing-window in `signoff/pending`), and the parts that come next: the margin model, the engine's
+flow, the cell-ratio and logic faults, and the datasheet.
 
 ![Partition rails and CAL_DONE in the calibrate bench at tt](doc/calibration.png)
 
-The plot is made by `doc/plot_calibration.py` from the raw file of the calibrate run at tt (schematic). The
-weak cell sits in row 6, so partition 1 fails its margin reads and moves to VDDH at about 330 ns, while the
-other three stay on VDDL. CAL_DONE rises after 78 cycles.
+The plot is made by `doc/plot_calibration.py` from the raw file of the calibrate run at tt (schematic,
+before the array was drawn). The weak cell sits in row 6, so partition 1 fails its margin reads and moves
+to VDDH at about 330 ns, while the other three stay on VDDL. CAL_DONE rises after 78 cycles.
 
 ## Drawn array
 
