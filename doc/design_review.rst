@@ -93,8 +93,10 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        read-stressed with its bitlines clamped at VDD before the short split is sensed. The calibrate
        bench's weak cell is this case (lowered threshold on the pull-down of its 1 side), because that
        shift has a window at every corner.
-     - ``calibrate`` at every corner (met at all five on the schematic: 78 cycles, only the weak cell's
-       partition on VDDH); ``make calibrate-raised`` (recorded run with the other shift, not run yet).
+     - ``calibrate`` at every corner: met at all five with the schematic array; with the extracted array
+       and a three-stage stress the weak cell escaped at ff (rail_errors 1), so the stress now takes five
+       stages, not yet run at all five corners. ``make calibrate-raised`` (recorded run with the other
+       shift, not run yet).
    * - C2
      - Leftover data can hide a cell that cannot be written one way on VDDL.
      - high
