@@ -70,8 +70,9 @@ Column
   1), while tt, ss, sf and fs moved it to VDDH (78 cycles). The ff window is 17 mV wide (-273.4 to
   -256.2 mV, cell bench on the schematic bitcell) and the margin read is a little weaker than a long
   read (the crossing runs), so the middle of the window escaped once the array was extracted. The
-  stress now takes five delay stages instead of three. A calibrate deck at ff with that change, cut
-  at 370 ns, is the check recorded in the README; the five-corner run is the next CI run.
+  stress now takes five delay stages instead of three. The CI run's calibrate deck at ff with that
+  change, cut at 370 ns, moved partition 1 to VDDH (RAIL1 and VVDD1 at 1.32 V at 365 ns). The five-corner
+  run with the change is the next CI run.
 - **Read end under mismatch.** DONE of column 0 ends every read, but at ss precharge returns about 980 ps
   after DONE. Over 20 mismatch samples at ss the worst time from any column's latch deciding to
   precharge returning is 979 ps (extracted array, ``read --samples 20`` at ss), so no completion tree was

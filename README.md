@@ -76,8 +76,8 @@ calibrate benches simulate the drawn array's capacitance-only extraction with th
 and are marked "extracted array" below. The run that made each figure is named beside it, as
 `signoff sim signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 1eb4511. Only
 `signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run ended SIGNOFF FAIL: the calibrate bench at ff kept the weak cell's partition on VDDL. The
-margin read's stress now takes five delay stages instead of three (below), which the five-corner run has
-not yet confirmed. What else is not met is listed in `signoff/pending`.
+margin read's stress now takes five delay stages instead of three, which moved that partition to VDDH in the same
+deck at ff cut at 370 ns (RAIL1 and VVDD1 at 1.32 V), but has not yet run at all five corners. What else is not met is listed in `signoff/pending`.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
