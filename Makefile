@@ -64,10 +64,10 @@ calibrate-raised: engine
 	$(SIGNOFF) sim signoff/pitram.toml calibrate --corner tt --out build/recorded/calibrate-raised \
 		-D calibrate_args="--device XPDL --sign +"
 
-# The bar is 1.5 s of CPU per simulated ns for a whole-macro run at tt on one thread.
-cpu-time: engine
-	@$(PYTHON) scripts/cpu_time.py --stimulus benches/function_stimulus.inc --name "function at tt" -- \
-		$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/cpu-time/function
+# The bar is 1.5 s of CPU per simulated ns for a whole-macro run at tt on one thread. The run is the chosen
+# side of options-compare.
+cpu-time: build/recorded/options/chosen.log
+	@cat $<
 
 # S3: DONE of column 0 ends every read. The read bench at ss over 20 fixed-seed mismatch samples prints the
 # worst time from any column's latch decision to precharge returning (sense_margin_ps).
@@ -75,11 +75,20 @@ read-mismatch: engine layout
 	$(SIGNOFF) sim signoff/pitram.toml read --corner ss --samples 20 -j 4 --out build/recorded/read-mismatch
 
 # The function bench at the whole-macro options of benches/macro_options.inc against gear at reltol 1e-4.
-options-compare: engine
-	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/options/chosen
-	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --at tight=1 --out build/recorded/options/tight
+# The two runs are independent, so make -j 2 runs them side by side. The tight one takes about three times
+# the CPU of the other.
+options-compare: build/recorded/options/chosen.log build/recorded/options/tight.log
 	$(PYTHON) scripts/compare_runs.py --vdd 1.2 build/recorded/options/chosen/spec/function/tt \
 		build/recorded/options/tight/spec/function/tt_tight_1.0
+
+build/recorded/options/chosen.log: engine
+	mkdir -p $(dir $@)
+	$(PYTHON) scripts/cpu_time.py --stimulus benches/function_stimulus.inc --name "function at tt" -- \
+		$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/options/chosen > $@
+
+build/recorded/options/tight.log: engine
+	mkdir -p $(dir $@)
+	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --at tight=1 --out build/recorded/options/tight > $@ 2>&1
 
 # A cell that passes the margin read at one condition must not flip on a long read at another. One
 # signoff run a condition, two at a time, then the table of escape windows. About an hour on two cores.

@@ -27,11 +27,11 @@ XDUT clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d
 
 .control
 * TIGHT RUN
-* With tight = 1 the bench runs at gear and reltol 1e-4 as the reference of make options-compare. That
-* takes several times the CPU, so it runs on four threads, which change only the rounding.
+* With tight = 1 the bench runs at gear and reltol 1e-4 as the reference of make options-compare. On one
+* thread that run would pass the bench's 180 minutes, so it takes two, which change only the rounding.
 if tight ne 0
   option method=gear trtol=7 reltol=1e-4 abstol=1e-12 vntol=1e-6
-  set num_threads=4
+  set num_threads=2
 end
 tran 50p $&t_stop 0 1n
 .include benches/macro_checks.inc

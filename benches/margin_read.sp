@@ -161,7 +161,7 @@ XSA15 vdd vddl saeg guardr 0 sa15 sab15 vdd 0 pitram_sa
 
 .control
 alter @n.xcell0.xpdr.nsg13_lv_nmos[delvto] = $&dvt
-tran 20p 9.5n
+tran 20p 12n
 let half = mean(v(vdd)) / 2
 
 * STRESS AND STROBE
@@ -178,6 +178,12 @@ meas tran split find split_wave at=$&t_sae
 * and cell_flipped records it.
 let last = length(time) - 1
 let margin_pass = v(q)[last] lt half
+* At ss and 125 C DONE comes about 5.7 ns after the edge, and a run that ends with Q still moving decides
+* nothing.
+let q_settled = abs(v(q)[last] - half) gt 0.8 * half
+if q_settled eq 0
+  echo Error: Q has not settled at the end of the margin read
+end
 let cell_flipped = v(xcell0.qb)[last] lt v(xcell0.q)[last]
 let split_mv = split * 1000
 let t_stress_ps = (t_release - t_wl) * 1e12

@@ -150,6 +150,43 @@ Power row
   0.003 mW engine estimate, extracted array), over the 0.35 mW row. The same deck and options gave
   0.330 mW on the schematic array with the 1.3 um margin branch and unset cells. Where the extra
   0.046 mW goes is not measured yet, and the row stays open for its third attempt.
+- **Attempt 3: margin-read circuits paid for in every access (met, then reverted).** The power deck on the state after
+  attempt 2 with the margin-branch pull-ups and the five-stage stress gave 0.406 mW at tt (extracted
+  array, ``signoff sim signoff/pitram.toml power --corner tt``). A copy of the deck with one ammeter per
+  block class stopped at its first time point with KLU and was still at the operating point after 77
+  minutes without it, so the costs were measured on single blocks instead (ngspice at tt, 1.2 V):
+
+  ====================================================================  ==================
+  block, event                                                          supply charge
+  ====================================================================  ==================
+  sense amplifier, one read, first cut (1.3 um branch)                  89 fJ
+  sense amplifier, one read, 7.5 um branch, inverters, pull-ups          127 fJ
+  same, one DEXP toggle with GUARD low                                   15 fJ
+  five dlygate4sd3 stages and the a21o, one access                       217 fJ
+  ====================================================================  ==================
+
+  With one branch gate high in a normal read, SAE discharged that branch's MID node into the tail and
+  the weak pull-up then recharged it. DEXP follows the write data, so its inverters switched the two
+  7.5 um gates at every data change. The stress chain ran from ACT in every access, although only a
+  margin read uses it. The branch gates now come from NOR gates that hold both low while GUARD is low
+  (99 fJ a read, 2 fJ a DEXP toggle), and the chain runs from a flop of its own, STRESS, that is set only
+  for a margin read, on the same edge as ACT. Power at tt: 0.355 mW with the NOR gates, 0.337 mW with
+  both changes (0.334 mW core, 0.003 mW engine estimate), under the 0.35 mW row, and the same 0.337 mW in
+  a clean-clone ``.ci/run`` of that state (which did not land). The delay bench at tt
+  gives a stress of 1,538 ps against 1,568 ps before, since the STRESS flop drives less than ACT, and a
+  guard_band ratio of 0.641. The sense amplifier's offsets at tt are 7.69 mV sigma (40 samples) and
+  132.3 mV designed, against 7.2 and 134.5 mV before.
+
+  That CI run failed the calibrate bench at ff (1.32 V, 125 C): every partition went to VDDH, CAL_DONE
+  rose after 90 cycles, and 11 of the 16 reads after it were wrong. The raw file shows Q reading 0xFFFF or
+  0xFFFE in the margin reads of a 0x5555 or 0xAAAA row from the first partition on, so the margin reads of
+  nominal cells failed in every column. The function bench at ff read 7 of its 16 words wrong as well, so
+  normal reads at ff fail too, while the other four corners met every row. The delay bench (guard_pass 1, stress 1,482 ps) and the
+  margin-read deck of the crossing runs at ff, 1.32 V, 125 C passed a nominal cell with the same circuit,
+  so the column benches do not show the cause, and it was not found before the end of this work. Both
+  changes were reverted, so the macro is back at 0.406 mW (``signoff sim signoff/pitram.toml power
+  --corner tt`` on the reverted state) and the row stays open after three attempts. The next step is the
+  calibrate bench at ff with one change at a time.
 
 Run time and solver options
 ---------------------------
@@ -193,6 +230,14 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   margin-branch nodes were held. The same deck with gear at reltol 2e-3 ran past both points. The
   whole-macro decks therefore share gear at reltol 2e-3, vntol 1e-5 (the function bench's landed
   options) in ``benches/macro_options.inc``, and the run-time bar of 1.5 s a simulated ns is not met.
+- **Options comparison.** ``make -j 2 options-compare`` ran the function bench at tt at the chosen options
+  and at gear, reltol 1e-4 (extracted array, before the third power attempt). The tight run took about
+  140 minutes on two threads, which it needs to stay inside the bench's 180 minutes. Errors, cycles and
+  rails agree, VVDD within 0.03 % and access within 1.13 % (2.053 against 2.030 ns). The chosen run took
+  4,463 s of CPU, 3.97 s a simulated ns, with seven other simulations on the machine.
+  ``scripts/compare_runs.py`` first reported the VVDD minima missing, because it read only lines that end
+  with the value, and ngspice prints a meas result with its window after it ("at= ..."). It now accepts
+  the window, and its test uses that form.
 - **Floating margin-branch node.** In normal reads GUARD is low, so the node between a margin branch's
   two devices floats whenever its DEXP device is off. Mismatch runs of the read bench at ss stopped with
   "timestep too small" in 5 of 20 samples after the branch grew to 7.5 um. The failing sample ran through
@@ -206,20 +251,20 @@ Crossing runs
 condition ``benches/margin_read.sp`` (the real pitram_ctrl, header, decoder, wordline driver and a column
 of 16 cells) bisects the largest lowered threshold on the weak cell's pull-down that still passes the
 margin read, and ``benches/weak_cell.sp`` the smallest that flips a long read on VDDL. The escape window is
-the first minus the second, in mV of threshold shift, and must be negative. The runs below were made on
-the schematic with the control of the ACTREL flop, the taps at D3 and D5 and the first margin offset of
-about 40 mV, before the 7.5 um margin branch and the D7 tap. An unflipped cell splits 690 to 1270 mV at
-SAE in these runs, far above either offset, so we expect the same edges with the new branch, but this was
-not rerun.
+the first minus the second, in mV of threshold shift, and must be negative. The table holds the run of the
+circuit of the third power attempt (schematic: the 7.5 um margin branch with NOR gates, the normal tap at
+D7, the five-stage stress from a STRESS flop), which was reverted afterwards, so the landed circuit has not
+been through these runs. The first run, before the branch and the tap, gave the same picture within
+about 3 mV: 10 of 20 pairs open, the worst +142.2 mV.
 
 =======  ============  ============  ============  ============
 process  1.08→1.32 V   1.32→1.08 V   -40→125 C     125→-40 C
 =======  ============  ============  ============  ============
-tt       -12.5         +19.5         +140.6        -135.2
-ss       -21.9         +25.8         +128.1        -121.9
-ff       -0.8          +7.0          +142.2        -135.9
-sf       -14.8         +17.2         +129.7        -125.8
-fs       -7.0          +16.4         +140.6        -130.5
+tt       -14.8         +17.2         +138.3        -137.5
+ss       -24.2         +23.4         +125.8        -126.6
+ff       -3.1          +4.7          +139.8        -138.3
+sf       -17.2         +14.8         +127.3        -128.1
+fs       -11.7         +14.1         +135.9        -135.2
 =======  ============  ============  ============  ============
 
 Each pair reads calibration → use. The temperature pairs run at 1.20 V for tt, 1.32 V for ff and 1.08 V
@@ -239,6 +284,11 @@ for the others.
   drift with temperature is therefore not closed by a stronger stress alone. Calibrating at the
   operating temperature, or recalibrating (RST_N) once the die is warm, are the remaining options, and
   they change the architecture. The guard band stays open in ``signoff/pending`` (crossing-window).
+- **Margin-read deck ended too early at ss and 125 C.** On the circuit of the third power attempt the ss 1.08 V 125 C run
+  stopped with "fails with no shift": a nominal cell failed the margin read with a 760 mV split at SAE.
+  DONE rose 5.7 ns after the edge and the deck ended at 9.5 ns with Q still falling (0.88 V), so the
+  cell was counted as failing. The deck now runs to 12 ns and reports an error when Q ends between
+  10 % and 90 % of VDD. With it the ss temperature pairs are +125.8 and -126.6 mV.
 
 Drawn array
 -----------

@@ -118,9 +118,12 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        more.
      - high
      - The rejected time points are truncation-error rejections under the trtol of 1 that ngspice sets
-       for any XSPICE device. The whole-macro decks share ``benches/macro_options.inc`` (trapezoidal,
-       reltol 5e-3, vntol 1e-4), chosen from a comparison against gear at reltol 1e-4, and every cell
-       starts from a set state instead of its metastable point.
+       for any XSPICE device, and every cell now starts from a set state instead of its metastable point.
+       Trapezoidal integration and a raised xtrtol stopped the calibrate bench at ss, so the whole-macro
+       decks share gear at reltol 2e-3 in ``benches/macro_options.inc``. Against gear at reltol 1e-4 the
+       function bench at tt gives the same errors, cycles and rails, VVDD within 0.03 % and access within
+       1.13 %. The bar of 1.5 s of CPU a simulated ns is not met (3.97 s on a loaded machine), and CI takes
+       about 100 minutes, not 60.
      - ``make options-compare`` and ``make cpu-time`` (figures in the README); the CI run time.
    * - S2
      - The delay bench gave a 15.9 mV margin split at ss against a 27.8 mV offset, yet the calibrate
@@ -135,5 +138,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        precharge returns.
      - medium
      - Measured, not changed: the worst margin from any column's latch decision to precharge returning
-       is 979 ps over 20 samples at ss, since precharge returns about 980 ps after DONE.
-     - ``read`` sense_margin stretch row at ss with 20 fixed-seed samples (extracted array).
+       was 979 ps over 20 samples at ss (schematic array, earlier taps and margin offset), since
+       precharge returns about 980 ps after DONE.
+     - ``read`` sense_margin stretch row at ss, nominal only (extracted array); ``make read-mismatch``
+       runs the same bench over 20 fixed-seed samples (recorded, not yet rerun on the final circuit).

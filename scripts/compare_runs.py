@@ -11,7 +11,9 @@ LEVELS = [f"rail{partition}_v" for partition in range(4)]
 CLOSE = ([f"vvdd{partition}_v" for partition in range(4)] + [f"vvdd{partition}_low" for partition in range(4)]
          + ["t_access_ns"])
 TOLERANCE = 0.02
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# ngspice's meas lines carry the window after the value ("vvdd0_low = 9.8e-01 at= 1.0e-06").
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                    r"(?:\s+(?:at|from|to)=\s*\S+)*\s*$")
 
 
 class CompareError(Exception):

@@ -15,7 +15,7 @@ def run_folder(folder, vvdd=1.0, access=2.0, cycles=73, rail1=0.0):
     for partition in range(4):
         lines.append(f"rail{partition}_v = {rail1 if partition == 1 else 0.0}")
         lines.append(f"vvdd{partition}_v = {vvdd}")
-        lines.append(f"vvdd{partition}_low = {vvdd - 0.01}")
+        lines.append(f"vvdd{partition}_low           =  {vvdd - 0.01:e} at=  9.957308e-07")
     (folder / "run.log").write_text("Circuit: whole macro\n" + "\n".join(lines) + "\n")
     (folder / "post.log").write_text(f"t_access_ns = {access}\nbit_errors = 0\n")
     return folder

@@ -75,15 +75,17 @@ schematics (with the kit's junction areas and estimated wire loads). The read, s
 calibrate benches simulate the drawn array's capacitance-only extraction with the periphery as schematic,
 and are marked "extracted array" below. The run that made each figure is named beside it, as
 `signoff sim signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 1eb4511. Only
-`signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run ended SIGNOFF FAIL: the calibrate bench at ff kept the weak cell's partition on VDDL. The
-margin read's stress now takes five delay stages instead of three, which moved that partition to VDDH in the same
-deck at ff cut at 370 ns (RAIL1 and VVDD1 at 1.32 V), but has not yet run at all five corners. What else is not met is listed in `signoff/pending`.
+`signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run ended SIGNOFF FAIL: the calibrate bench at ff kept the
+weak cell's partition on VDDL. The margin read's stress then took five delay stages instead of three, and the CI run of that
+state on landing passed; its figures are not kept here. A later clean-clone run, of a state that did not land, held the third power attempt,
+which failed the function and calibrate benches at ff and was reverted, so the circuits are those of the landed state. What is not met is listed in
+`signoff/pending`.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
 | words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
 | read access in the function bench, clock to Q (function.t_access_ns) | | 2.05 ns | 3.28 ns (ss) | `function` (extracted array) |
-| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at ss, sf and fs; 73 at ff (the weak cell escaped, see below) | `calibrate` (extracted array) |
+| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at ss, sf and fs; 73 at ff (the weak cell escaped, fixed by the five-stage stress) | `calibrate` (extracted array) |
 | partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 1 at ff (missed), 0 at the other four | `calibrate` (extracted array) |
 | words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 at all five | `calibrate` (extracted array) |
 | read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.26 ns (ss, 125 C); 3.23 ns at -40 C | `read --corner ss` (extracted array) |
@@ -91,7 +93,7 @@ deck at ff cut at 370 ns (RAIL1 and VVDD1 at 1.32 V), but has not yet run at all
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` |
 | standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.5 uA, engine estimate included | `standby --corner ff` (extracted array) |
-| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.376 mW (open) | | `power --corner tt` (extracted array, run before the margin-branch pull-ups; the CI run timed out) |
+| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.406 mW, engine estimate included (open) | | `power --corner tt` (extracted array) |
 | normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 634.7 mV | 336.1 mV (sf) | `delay` |
 | guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.631 | 0.507 (ss) | `delay` |
 | extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` |
@@ -106,10 +108,11 @@ The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V, 27 C), ss (1.0
 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share of power and standby current comes
 from its synthesised gates without wire load, so it is an estimate until the engine is routed.
 
-The power row is open: 0.376 mW at tt before the last change to the sense amplifier, over the 0.35 mW
-limit, after two of its three attempts (`doc/design_notes.rst`). So is the guard band across conditions
-(crossing-window in `signoff/pending`), and the parts that come next: the margin model, the engine's
-flow, the cell-ratio and logic faults, and the datasheet.
+The power row is open after three attempts (`doc/design_notes.rst`). The third found the cause, margin-read
+circuits that switch in every access, and met the row at 0.337 mW, but the same change failed the function
+and calibrate benches at ff and was reverted. The guard band across conditions is open too (crossing-window in `signoff/pending`),
+and so are the parts that come next: the margin model, the engine's flow, the cell-ratio and logic faults,
+and the datasheet.
 
 ![Partition rails and CAL_DONE in the calibrate bench at tt](doc/calibration.png)
 
@@ -174,8 +177,22 @@ of the rejected time points and the numerical stops:
   starts the cells from a set state.
 
 Trapezoidal integration at reltol 5e-3 needed about 40 % fewer iterations, but stopped the calibrate
-bench at ss, so the whole-macro decks share gear at reltol 2e-3 in `benches/macro_options.inc` and the
-plan's bar of 1.5 s a simulated ns is not met. The measurements are in `doc/design_notes.rst`.
+bench at ss, so the whole-macro decks share gear at reltol 2e-3 in `benches/macro_options.inc`. The
+measurements are in `doc/design_notes.rst`.
+
+`make -j 2 options-compare` holds the function bench at tt at these options against gear at reltol 1e-4
+(extracted array, the circuit before the power changes of the third power attempt):
+
+| figure | chosen options | gear, reltol 1e-4 | difference |
+|---|---|---|---|
+| errors, cal_cycles | 0, 73 | 0, 73 | |
+| RAIL0 to RAIL3 | low | low | |
+| VVDD0 to VVDD3 at the end, lowest during accesses | 1.000 V, 0.9819 V | 1.000 V, 0.9821 V | 0.00 %, -0.03 % |
+| access in the function bench | 2.053 ns | 2.030 ns | +1.13 % |
+
+`make cpu-time` gave 4,463 s of CPU for the 1,125 ns of that run, 3.97 s a simulated ns, with seven other
+simulations on the machine, against the bar of 1.5 s. The bar is not met, and a clean-clone `.ci/run`
+takes about 100 minutes instead of 60.
 
 ## Tools
 
