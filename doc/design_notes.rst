@@ -75,8 +75,11 @@ Column
   run with the change is the next CI run.
 - **Read end under mismatch.** DONE of column 0 ends every read, but at ss precharge returns about 980 ps
   after DONE. Over 20 mismatch samples at ss the worst time from any column's latch deciding to
-  precharge returning is 979 ps (extracted array, ``read --samples 20`` at ss), so no completion tree was
-  added.
+  precharge returning was 979 ps (extracted array, ``read --samples 20`` at ss, first taps and margin
+  offset), so no completion tree was added. ``make read-mismatch`` on the landed circuit (extracted array,
+  ss, 1.08 V, -40 C) gives 884.0 ps at worst (sample 2) and 1,092.6 ps with no mismatch. Sample 11 of the
+  20 stopped at 58 ns with "timestep too small" at an internal node of the bench's clock pin buffer
+  (xbclk.net1), so 19 samples decide the figure; the stop is a miss of that run and is kept.
 - **Control-language traps.** In ngspice's control language ``<`` and ``>`` redirect output, so ``lt``
   and ``gt`` are used, and vectors made by ``let`` vanish with each ``tran``, so the offset search keeps its
   state in the ``const`` plot.
@@ -183,10 +186,40 @@ Power row
   nominal cells failed in every column. The function bench at ff read 7 of its 16 words wrong as well, so
   normal reads at ff fail too, while the other four corners met every row. The delay bench (guard_pass 1, stress 1,482 ps) and the
   margin-read deck of the crossing runs at ff, 1.32 V, 125 C passed a nominal cell with the same circuit,
-  so the column benches do not show the cause, and it was not found before the end of this work. Both
-  changes were reverted, so the macro is back at 0.406 mW (``signoff sim signoff/pitram.toml power
-  --corner tt`` on the reverted state) and the row stays open after three attempts. The next step is the
-  calibrate bench at ff with one change at a time.
+  so the column benches do not show the cause. Both changes were reverted, so the macro is back at
+  0.406 mW (``signoff sim signoff/pitram.toml power --corner tt`` on the reverted state) and the row stays
+  open after three attempts.
+
+  **Cause of the ff failure.** The calibrate deck at ff was cut at 300 ns and rerun by ngspice on
+  signoff's netlist with one change at a time, saving column 0's sense-amplifier nodes (extracted array,
+  the two changes rebuilt from the description above). The STRESS flop alone read 0x5555 and 0xAAAA in the
+  first margin reads and kept every partition on VDDL. The NOR gates alone, and both changes, read 0xFFFF
+  and sent partition 0 to VDDH at edge 14, as in CI. The saved nodes show how narrow the landed margin read
+  is at ff, 125 C:
+
+  - When precharge lets go, the cell pulls BLB0 from 1.18 V to 0.1 V within 0.4 ns. When SAE rises, the
+    input device on BL kicks BL0 down from 1.30 to 0.83 V while the latch decides, so that device's
+    current falls as the decision goes on.
+  - The margin branch on the other side has its gates at VDD and draws from its MID node first. Once
+    that charge is gone its static current is larger than the input device's, and the latch turns
+    against the cell.
+  - In the landed circuit GUARDR, a dfrbpq_1 output loaded by 32 branch gates of 7.5 um, is kicked from
+    1.32 to 0.74 V as the branch nodes fall. That weakens the branch at the right moment, and the
+    nominal cell passes. With a buf_8 after the GUARD flop, GUARDR stays above 1.15 V. The landed sense
+    amplifier then fails the same margin reads (Q 0xAAAA where 0x5555 was written, partition 0 to VDDH),
+    and so do both changes with the buffer.
+  - The NOR gates raise the branch gates with GUARD, 0.7 ns after the edge, instead of with the data.
+    That lifts the floating TAIL to 1.56 V (1.36 V landed) and changes MIDL's discharge. The race tips
+    the other way even with the same GUARDR dip.
+
+  The cause of the third attempt's failure is therefore a margin read that passes nominal cells at ff only
+  because GUARDR dips. The delay bench does not show this. It carries the same 16 sense amplifiers on
+  GUARDR, but its bitlines carry the 8 fF estimate where the extracted array gives 4.3 to 4.7 fF, which
+  is a likely reason for a smaller kick there; that was not tested. A margin offset that holds
+  with a firm GUARD needs a branch whose static current stays under the input device's at a kicked
+  bitline, for example a narrower branch with a longer MID charge. That redesign changes the guard-band
+  rows at every corner and is not made here. The landed circuit is kept, and the finding is S4 in
+  ``doc/design_review.rst``.
 
 Run time and solver options
 ---------------------------
@@ -238,6 +271,20 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   ``scripts/compare_runs.py`` first reported the VVDD minima missing, because it read only lines that end
   with the value, and ngspice prints a meas result with its window after it ("at= ..."). It now accepts
   the window, and its test uses that form.
+- **Damped trapezoidal integration (attempt 3 on run time).** ngspice's xmu option mixes backward Euler
+  into the trapezoidal rule. The calibrate deck at ss (extracted array, signoff's netlist run by ngspice,
+  cut at 250 ns, four to six other runs on the machine) ran with trap, reltol 5e-3, vntol 1e-4 and
+  xmu 0.45 in 489 s of CPU and 15,643 iterations, against 844 s and 29,342 at the landed options: 1.7
+  times faster, with the same words read from the first read on and VVDD within 0.4 mV on average
+  (47 mV at worst, at edges). xmu 0.30 stopped at 90 ns and plain trap (xmu 0.5) at 127 ns. The whole
+  calibrate bench at ss with xmu 0.45 then stopped at 590.5 ns ("timestep too small", step 1.25e-21,
+  cause unrecorded), so it was not taken.
+- **Looser gear (attempt 4 on run time).** Gear at reltol 5e-3 and vntol 1e-4, which needed about 30 %
+  fewer iterations at tt, stopped the calibrate bench at sf at 569.3 ns with the same message. The runs at
+  ss and ff and the function bench at tt were stopped once sf had failed. Both stops come well after the
+  points that the options table reached, so a cut run does not show whether a setting holds: only a whole
+  run at every corner does, at about an hour each. The whole-macro decks stay at gear, reltol 2e-3, and
+  the bar stays open in ``signoff/pending`` (run-time) after four attempts.
 - **Floating margin-branch node.** In normal reads GUARD is low, so the node between a margin branch's
   two devices floats whenever its DEXP device is off. Mismatch runs of the read bench at ss stopped with
   "timestep too small" in 5 of 20 samples after the branch grew to 7.5 um. The failing sample ran through
@@ -251,11 +298,11 @@ Crossing runs
 condition ``benches/margin_read.sp`` (the real pitram_ctrl, header, decoder, wordline driver and a column
 of 16 cells) bisects the largest lowered threshold on the weak cell's pull-down that still passes the
 margin read, and ``benches/weak_cell.sp`` the smallest that flips a long read on VDDL. The escape window is
-the first minus the second, in mV of threshold shift, and must be negative. The table holds the run of the
-circuit of the third power attempt (schematic: the 7.5 um margin branch with NOR gates, the normal tap at
-D7, the five-stage stress from a STRESS flop), which was reverted afterwards, so the landed circuit has not
-been through these runs. The first run, before the branch and the tap, gave the same picture within
-about 3 mV: 10 of 20 pairs open, the worst +142.2 mV.
+the first minus the second, in mV of threshold shift, and must be negative. The table holds ``make
+crossing`` on the landed circuit (schematic: the 7.5 um margin branch, the normal tap at D7, the five-stage
+stress from ACT). The same run on the circuit of the third power attempt (NOR gates, STRESS flop) gave
+every entry of the table to 0.1 mV, and the first run, before the branch and the tap, the same picture
+within about 3 mV: 10 of 20 pairs open, the worst +142.2 mV.
 
 =======  ============  ============  ============  ============
 process  1.08→1.32 V   1.32→1.08 V   -40→125 C     125→-40 C

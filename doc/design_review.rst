@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second reading of the plan against the specification
-added three cases (C1 to C3). A review of the first landed macro added S1 to S3. Each finding is kept below
+added three cases (C1 to C3). A review of the first landed macro added S1 to S3, and the search for the third power attempt's failure added S4. Each finding is kept below
 with its severity, what was done and the test or run that covers it. "Pending" means the covering run exists in CI but the row is not met yet, and "later"
 means the covering part is not built yet and stands in ``signoff/pending``.
 
@@ -69,7 +69,11 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - Margin offset raised to 106 mV at ss (7.5 um branch) and the normal tap moved from D5 to D7, so a
        cell that just passes the margin read splits at least 48 mV (six offset sigmas) at the normal tap.
        The crossing runs hold the margin read at one supply or temperature against a long read at the
-       other.
+       other. On the landed circuit 10 of 20 pairs are open: calibration at 1.32 V lets through cells
+       that flip at 1.08 V (up to +23.4 mV of threshold at ss), and calibration in the cold cells that flip
+       when hot (up to +139.8 mV at ff). A read-stability drift is not closed by the margin read; it stays
+       in ``signoff/pending`` (crossing-window) after two attempts, for the margin-branch redesign (S4)
+       and the model's escape probability.
      - ``delay`` guard_band row (normal over margin split at least 0.45, every corner); ``make
        crossing`` (recorded, results in ``doc/design_notes.rst``).
    * - R9
@@ -119,8 +123,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - high
      - The rejected time points are truncation-error rejections under the trtol of 1 that ngspice sets
        for any XSPICE device, and every cell now starts from a set state instead of its metastable point.
-       Trapezoidal integration and a raised xtrtol stopped the calibrate bench at ss, so the whole-macro
-       decks share gear at reltol 2e-3 in ``benches/macro_options.inc``. Against gear at reltol 1e-4 the
+       Trapezoidal integration, a raised xtrtol, damped trapezoidal (xmu 0.45) and gear at reltol 5e-3
+       each stopped a calibrate bench ("timestep too small", at ss or sf, the last two past 560 ns), so
+       the whole-macro decks share gear at reltol 2e-3 in ``benches/macro_options.inc``. Against gear at reltol 1e-4 the
        function bench at tt gives the same errors, cycles and rails, VVDD within 0.03 % and access within
        1.13 %. The bar of 1.5 s of CPU a simulated ns is not met (3.97 s on a loaded machine), and CI takes
        about 100 minutes, not 60.
@@ -137,8 +142,21 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - DONE of column 0 ends every read, so under mismatch a slower column could still be deciding when
        precharge returns.
      - medium
-     - Measured, not changed: the worst margin from any column's latch decision to precharge returning
-       was 979 ps over 20 samples at ss (schematic array, earlier taps and margin offset), since
-       precharge returns about 980 ps after DONE.
+     - Measured, not changed: precharge returns about 980 ps after DONE, and the worst margin from any
+       column's latch decision to precharge returning is 884.0 ps over 19 fixed-seed samples at ss,
+       -40 C (extracted array, landed circuit). The 20th sample stopped at 58 ns in the bench's clock
+       pin buffer ("timestep too small") and is kept as a miss of that run.
      - ``read`` sense_margin stretch row at ss, nominal only (extracted array); ``make read-mismatch``
-       runs the same bench over 20 fixed-seed samples (recorded, not yet rerun on the final circuit).
+       runs the same bench over 20 fixed-seed samples (recorded).
+   * - S4
+     - The margin read of a nominal cell at ff, 125 C passes only because GUARDR, a dfrbpq_1 output that
+       drives 32 branch gates of 7.5 um, is kicked down to 0.74 V while the latches decide. With GUARDR
+       held by a buffer, or with the branch gates raised by GUARD through NOR gates, the kicked-down
+       high bitline loses to the branch's static current and every partition goes to VDDH.
+     - high
+     - Found, not fixed: the landed circuit is kept. A branch whose static current stays under the input
+       device's at a kicked bitline needs a redesign of the margin mode and new guard-band figures at
+       every corner (``doc/design_notes.rst``, power row). It stands in ``signoff/pending``
+       (margin-branch).
+     - The calibrate deck at ff, cut at 300 ns, rerun by ngspice with one change at a time (recorded in
+       ``doc/design_notes.rst``); ``calibrate`` at ff in CI on the landed circuit.

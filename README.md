@@ -100,7 +100,7 @@ which failed the function and calibrate benches at ff and was reverted, so the c
 | margin-read split (delay.split_guard_mv) | goal above the margin offset | 1005.6 mV | 661.1 mV (sf) | `delay` |
 | designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 134.5 mV | 193.3 mV (ff), 105.8 mV (ss) | `sa_offset` |
 | sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 7.2 mV | | `sa_offset --corner tt` |
-| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1075 ps (ss, -40 C), 958 ps at 125 C; 979 ps worst of 20 samples | `read --corner ss` (extracted array); the samples by `make read-mismatch` with the first taps and offset |
+| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1092.6 ps (ss, -40 C), 976.7 ps at 125 C; 884.0 ps worst of 19 mismatch samples (the 20th stopped, see `doc/design_notes.rst`) | `make read-mismatch` (extracted array) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` |
 | drawn array alone: standby, rail error (array_standby) | at most 2 uA, 10 mV | 0.0058 uA, 0.011 mV | 1.30 uA (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
 
@@ -108,9 +108,14 @@ The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V, 27 C), ss (1.0
 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share of power and standby current comes
 from its synthesised gates without wire load, so it is an estimate until the engine is routed.
 
-The power row is open after three attempts (`doc/design_notes.rst`). The third found the cause, margin-read
-circuits that switch in every access, and met the row at 0.337 mW, but the same change failed the function
-and calibrate benches at ff and was reverted. The guard band across conditions is open too (crossing-window in `signoff/pending`),
+The power row is open after three attempts (`doc/design_notes.rst`). The third found where the power goes,
+margin-read circuits that switch in every access, and met the row at 0.337 mW, but the same change failed
+the function and calibrate benches at ff and was reverted. Cut runs of the calibrate deck at ff with one
+change at a time found why: the margin read of a nominal cell at ff passes only because GUARDR, which
+drives the 32 branch gates, is kicked down while the latches decide. With GUARDR held by a buffer the
+landed sense amplifier fails the same reads. That weakness of the margin branch (S4 in
+`doc/design_review.rst`, margin-branch in `signoff/pending`) has to be designed out before the power
+change can come back. The guard band across conditions is open too (crossing-window in `signoff/pending`),
 and so are the parts that come next: the margin model, the engine's flow, the cell-ratio and logic faults,
 and the datasheet.
 
@@ -177,7 +182,9 @@ of the rejected time points and the numerical stops:
   starts the cells from a set state.
 
 Trapezoidal integration at reltol 5e-3 needed about 40 % fewer iterations, but stopped the calibrate
-bench at ss, so the whole-macro decks share gear at reltol 2e-3 in `benches/macro_options.inc`. The
+bench at ss. Damped trapezoidal integration (xmu 0.45) ran the calibrate deck at ss 1.7 times faster
+past that point and stopped at 590.5 ns, and gear at reltol 5e-3 stopped the calibrate bench at sf at
+569.3 ns. The whole-macro decks therefore share gear at reltol 2e-3 in `benches/macro_options.inc`. The
 measurements are in `doc/design_notes.rst`.
 
 `make -j 2 options-compare` holds the function bench at tt at these options against gear at reltol 1e-4
