@@ -190,25 +190,28 @@ Power row
   0.406 mW (``signoff sim signoff/pitram.toml power --corner tt`` on the reverted state) and the row stays
   open after three attempts.
 
-  **Cause of the ff failure.** The calibrate deck at ff was cut at 300 ns and rerun by ngspice on
-  signoff's netlist with one change at a time, saving column 0's sense-amplifier nodes (extracted array,
-  the two changes rebuilt from the description above). The STRESS flop alone read 0x5555 and 0xAAAA in the
+  **Cause of the ff failure.** The calibrate deck at ff was run with both changes, cut at 300 ns, and
+  then rerun by ngspice on signoff's netlist with one change at a time, cut at 160 ns, saving column 0's
+  sense-amplifier nodes (extracted array, the two changes rebuilt from the description above). The STRESS flop alone read 0x5555 and 0xAAAA in the
   first margin reads and kept every partition on VDDL. The NOR gates alone, and both changes, read 0xFFFF
   and sent partition 0 to VDDH at edge 14, as in CI. The saved nodes show how narrow the landed margin read
   is at ff, 125 C:
 
-  - When precharge lets go, the cell pulls BLB0 from 1.18 V to 0.1 V within 0.4 ns. When SAE rises, the
-    input device on BL kicks BL0 down from 1.30 to 0.83 V while the latch decides, so that device's
-    current falls as the decision goes on.
+  - When precharge lets go, the cell pulls BLB0 from 1.18 V to 0.1 V within 0.4 ns. After SAE rises,
+    BL0 falls from 1.30 to 0.83 V while the latch decides, most likely kicked through the gate of the
+    input device on BL as its source and drain fall, so that device's current falls as the decision goes
+    on.
   - The margin branch on the other side has its gates at VDD and draws from its MID node first. Once
-    that charge is gone its static current is larger than the input device's, and the latch turns
-    against the cell.
+    that charge is gone it pulls SIDE down faster than the input device pulls SIDEB: SIDE passes SIDEB
+    0.25 ns after SAE, and the latch turns against the cell.
   - In the landed circuit GUARDR, a dfrbpq_1 output loaded by 32 branch gates of 7.5 um, is kicked from
     1.32 to 0.74 V as the branch nodes fall. That weakens the branch at the right moment, and the
     nominal cell passes. With a buf_8 after the GUARD flop, GUARDR stays above 1.15 V. The landed sense
-    amplifier then fails the same margin reads (Q 0xAAAA where 0x5555 was written, partition 0 to VDDH),
+    amplifier then fails the same margin reads (Q 0xAAAA where the passing runs read 0x5555, partition 0
+    to VDDH),
     and so do both changes with the buffer.
-  - The NOR gates raise the branch gates with GUARD, 0.7 ns after the edge, instead of with the data.
+  - The NOR gates raise the branch gates with GUARD, about 1 ns after the edge, instead of with the data
+    register at 0.3 ns.
     That lifts the floating TAIL to 1.56 V (1.36 V landed) and changes MIDL's discharge. The race tips
     the other way even with the same GUARDR dip.
 
@@ -216,8 +219,8 @@ Power row
   because GUARDR dips. The delay bench does not show this. It carries the same 16 sense amplifiers on
   GUARDR, but its bitlines carry the 8 fF estimate where the extracted array gives 4.3 to 4.7 fF, which
   is a likely reason for a smaller kick there; that was not tested. A margin offset that holds
-  with a firm GUARD needs a branch whose static current stays under the input device's at a kicked
-  bitline, for example a narrower branch with a longer MID charge. That redesign changes the guard-band
+  with a firm GUARD needs a branch that stays weaker than the input device at a falling bitline, for
+  example a narrower branch with a longer MID charge. That redesign changes the guard-band
   rows at every corner and is not made here. The landed circuit is kept, and the finding is S4 in
   ``doc/design_review.rst``.
 
@@ -285,6 +288,13 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   points that the options table reached, so a cut run does not show whether a setting holds: only a whole
   run at every corner does, at about an hour each. The whole-macro decks stay at gear, reltol 2e-3, and
   the bar stays open in ``signoff/pending`` (run-time) after four attempts.
+- **Where the loose settings stop.** The sf deck was rerun by ngspice with every node saved from 550 ns
+  and stopped again at 569.3 ns. It stops in a read at 1.08 V, -40 C: the sense amplifiers resolve
+  slowly, and the last accepted step, 154 ps long, lands in the middle of all 16 output latches flipping
+  together, with DONE and the end-of-access mux half way. No later step converged. In the three stops
+  (trap at ss at 127 ns, xmu 0.45 at ss at 590.5 ns, gear 5e-3 at sf) the last steps had grown to 85 to
+  154 ps under the 1 ns largest step of the decks. A smaller largest step through the read window is
+  the next setting to try, at the cost of more points; it was not run here.
 - **Floating margin-branch node.** In normal reads GUARD is low, so the node between a margin branch's
   two devices floats whenever its DEXP device is off. Mismatch runs of the read bench at ss stopped with
   "timestep too small" in 5 of 20 samples after the branch grew to 7.5 um. The failing sample ran through

@@ -151,11 +151,12 @@ means the covering part is not built yet and stands in ``signoff/pending``.
    * - S4
      - The margin read of a nominal cell at ff, 125 C passes only because GUARDR, a dfrbpq_1 output that
        drives 32 branch gates of 7.5 um, is kicked down to 0.74 V while the latches decide. With GUARDR
-       held by a buffer, or with the branch gates raised by GUARD through NOR gates, the kicked-down
-       high bitline loses to the branch's static current and every partition goes to VDDH.
+       held by a buffer, or with the branch gates raised by GUARD through NOR gates, the input device on
+       the high bitline, which falls while the latch decides, loses to the branch, and nominal cells fail
+       the margin read.
      - high
-     - Found, not fixed: the landed circuit is kept. A branch whose static current stays under the input
-       device's at a kicked bitline needs a redesign of the margin mode and new guard-band figures at
+     - Found, not fixed: the landed circuit is kept. A branch that stays weaker than the input device
+       at a falling bitline needs a redesign of the margin mode and new guard-band figures at
        every corner (``doc/design_notes.rst``, power row). It stands in ``signoff/pending``
        (margin-branch).
      - The calibrate deck at ff, cut at 300 ns, rerun by ngspice with one change at a time (recorded in

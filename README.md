@@ -74,25 +74,23 @@ Figures come from ngspice 45 with the kit's PSP models. The bitcell, column and 
 schematics (with the kit's junction areas and estimated wire loads). The read, standby, power, function and
 calibrate benches simulate the drawn array's capacitance-only extraction with the periphery as schematic,
 and are marked "extracted array" below. The run that made each figure is named beside it, as
-`signoff sim signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 1eb4511. Only
-`signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run ended SIGNOFF FAIL: the calibrate bench at ff kept the
-weak cell's partition on VDDL. The margin read's stress then took five delay stages instead of three, and the CI run of that
-state on landing passed; its figures are not kept here. A later clean-clone run, of a state that did not land, held the third power attempt,
-which failed the function and calibrate benches at ff and was reverted, so the circuits are those of the landed state. What is not met is listed in
-`signoff/pending`.
+`signoff sim signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 144bf0a (the
+circuits of the landed state, 6,006 s on 8 cores). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design
+off. That run ended SIGNOFF OPEN for the macro, with every failing row in `signoff/pending`, and SIGNOFF PASS for the drawn
+array alone. What is not met is listed in `signoff/pending`.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
 | words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
-| read access in the function bench, clock to Q (function.t_access_ns) | | 2.05 ns | 3.28 ns (ss) | `function` (extracted array) |
-| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at ss, sf and fs; 73 at ff (the weak cell escaped, fixed by the five-stage stress) | `calibrate` (extracted array) |
-| partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 1 at ff (missed), 0 at the other four | `calibrate` (extracted array) |
+| read access in the function bench, clock to Q (function.t_access_ns) | | 2.05 ns | 3.29 ns (ss); 1.62 ns at ff | `function` (extracted array) |
+| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at all five | `calibrate` (extracted array) |
+| partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 0 at all five | `calibrate` (extracted array) |
 | words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 at all five | `calibrate` (extracted array) |
-| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.26 ns (ss, 125 C); 3.23 ns at -40 C | `read --corner ss` (extracted array) |
+| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.29 ns (ss, 125 C); 3.24 ns at -40 C | `read --corner ss` (extracted array) |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` |
-| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.5 uA, engine estimate included | `standby --corner ff` (extracted array) |
+| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.6 uA, engine estimate included | `standby --corner ff` (extracted array) |
 | power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.406 mW, engine estimate included (open) | | `power --corner tt` (extracted array) |
 | normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 634.7 mV | 336.1 mV (sf) | `delay` |
 | guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.631 | 0.507 (ss) | `delay` |
