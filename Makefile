@@ -81,14 +81,18 @@ options-compare: build/recorded/options/chosen.log build/recorded/options/tight.
 	$(PYTHON) scripts/compare_runs.py --vdd 1.2 build/recorded/options/chosen/spec/function/tt \
 		build/recorded/options/tight/spec/function/tt_tight_1.0
 
+# Each log is written beside its target and moved in place only when the run passed, so a failed run
+# leaves its .tmp to read and is run again by the next make.
 build/recorded/options/chosen.log: engine
 	mkdir -p $(dir $@)
 	$(PYTHON) scripts/cpu_time.py --stimulus benches/function_stimulus.inc --name "function at tt" -- \
-		$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/options/chosen > $@
+		$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/options/chosen > $@.tmp
+	mv $@.tmp $@
 
 build/recorded/options/tight.log: engine
 	mkdir -p $(dir $@)
-	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --at tight=1 --out build/recorded/options/tight > $@ 2>&1
+	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --at tight=1 --out build/recorded/options/tight > $@.tmp 2>&1
+	mv $@.tmp $@
 
 # A cell that passes the margin read at one condition must not flip on a long read at another. One
 # signoff run a condition, two at a time, then the table of escape windows. About an hour on two cores.
