@@ -4,7 +4,7 @@
 + AR0 AR1 AR2 AR3 ALLR DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 GUARDR
 + WLEN PRE_N SAEG WPULSE VDD VSS
 * CLOCK
-* one buf_8 drives the 25 flop clock pins
+* one buf_8 drives the 26 flop clock pins
 XCK CK CLK VDD VSS sg13g2_buf_8
 
 * PIN OR ENGINE
@@ -76,7 +76,11 @@ XWLEN WLEN ACT VDD VSS sg13g2_buf_2
 XSTR NSTRESSD WEM GUARD VDD VSS sg13g2_nand2b_1
 XREL RELD CEM NSTRESSD VDD VSS sg13g2_and2_1
 XRREL ACTREL CK RELD ACTRST_N VDD VSS sg13g2_dfrbpq_1
-XDLY1 ACTD1 ACT VDD VSS sg13g2_dlygate4sd3_1
+* The stress delay runs from a flop of its own, STRESS, set on the same edge as ACT for a margin read only,
+* so the five delay stages switch in margin reads and not in every access (power row).
+XSTRD STRD NSTRESSD CEM VDD VSS sg13g2_nor2b_1
+XRSTR STRESS CK STRD ACTRST_N VDD VSS sg13g2_dfrbpq_1
+XDLY1 ACTD1 STRESS VDD VSS sg13g2_dlygate4sd3_1
 XDLY2 ACTD2 ACTD1 VDD VSS sg13g2_dlygate4sd3_1
 XDLY3 ACTD3 ACTD2 VDD VSS sg13g2_dlygate4sd3_1
 * Five stages, not three: with three the stress was too short at ff, 125 C to flip a cell that flips on a

@@ -24,21 +24,31 @@ XRSTS SIDE SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XRSTSB SIDEB SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 
 * MARGIN MODE
-* With GUARD = 1 a gate-at-VDD branch adds current to the side that answers against DEXP, so the cell must
-* beat a designed offset. Both branches are always present to keep normal reads symmetric, and both gates
-* come from equal inverters, since the falling MID node kicks the gate down.
-XPDXB DEXPB DEXP VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-XNDXB DEXPB DEXP VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XPDX DEXPR DEXPB VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-XNDX DEXPR DEXPB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-* 7.5 um sets the offset to 106 mV at ss and 135 mV at tt, so a cell that just passes the margin read
-* still splits about 50 mV at the normal tap (guard_band row)
-XGDR SIDE GUARD MIDR VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
-XEDR MIDR DEXPR TAIL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
-XGDL SIDEB GUARD MIDL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
-XEDL MIDL DEXPB TAIL VSS sg13_lv_nmos w=7.50u l=0.30u ng=3
-* The branch's middle node floats between two off devices in normal reads, and a floating node stopped
-* mismatch runs with "timestep too small". A weak pull-up holds it at VDD while GUARD is low.
-XHMR MIDR GUARD VDD VDD sg13_lv_pmos w=0.15u l=0.50u ng=1
-XHML MIDL GUARD VDD VDD sg13_lv_pmos w=0.15u l=0.50u ng=1
+* With GUARD = 1 the side that answers against DEXP gets a skew device in parallel with its input device,
+* on the same TAIL, whose gate is switched onto the bitline that the cell should hold high. The cell is then
+* compared with a fraction of its own high bitline, so the latch needs a designed split near VDD, while a
+* full split still reads right. A fixed branch with its gate at VDD, the first design, lost to the input
+* device on the high bitline once that bitline was kicked down by the input device's own channel charge
+* (S4 in doc/design_review.rst, sa_full_split bench).
+XPDXB DEXPB DEXP VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNDXB DEXPB DEXP VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* SELRB = not (GUARD and DEXP), SELLB = not (GUARD and not DEXP): both high in normal reads
+XPR1 SELRB GUARD VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPR2 SELRB DEXP VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNR1 SELRB GUARD NR VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNR2 NR DEXP VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPL1 SELLB GUARD VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XPL2 SELLB DEXPB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+XNL1 SELLB GUARD NL VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XNL2 NL DEXPB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* A pMOS passes the bitline near VDD onto the skew gate; an nMOS holds the gate at VSS when not selected.
+XPGR GR SELRB BL VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XNGR GR SELRB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XPGL GL SELLB BLB VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XNGL GL SELLB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* The skew devices have the input devices' L, drain and source. 3.0 um sets the offset to 99 mV at tt,
+* 61 mV at ss and 176 mV at ff (sa_offset), and a full split reads right at every corner in 40 samples
+* (sa_full_split); with 3.5 um a full split read wrong at ff.
+XKDR SIDE GR TAIL VSS sg13_lv_nmos w=2.50u l=0.30u ng=1
+XKDL SIDEB GL TAIL VSS sg13_lv_nmos w=2.50u l=0.30u ng=1
 .ends

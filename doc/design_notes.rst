@@ -221,8 +221,69 @@ Power row
   is a likely reason for a smaller kick there; that was not tested. A margin offset that holds
   with a firm GUARD needs a branch that stays weaker than the input device at a falling bitline, for
   example a narrower branch with a longer MID charge. That redesign changes the guard-band
-  rows at every corner and is not made here. The landed circuit is kept, and the finding is S4 in
-  ``doc/design_review.rst``.
+  rows at every corner and was not made in that attempt. The landed circuit was kept, and the finding is
+  S4 in ``doc/design_review.rst``; its fix is the entry "Margin branch (S4)" below.
+- **Attempt 4: the margin branch of S4 with the STRESS flop (met).** The skew branch of the entry "Margin
+  branch (S4)" keeps its gates at VSS in normal reads, as the NOR gates of attempt 3 did, and DEXP
+  switches only the small NAND gates inside each sense amplifier. With the STRESS flop of attempt 3
+  rebuilt (a dfrbpq_1 set on ACT's edge for a margin read alone, driving the five delay stages), the
+  power deck gave 0.328 mW at tt (0.325 mW core, 0.003 mW engine estimate, extracted array,
+  ``signoff sim signoff/pitram.toml power --corner tt``, one thread), under the 0.35 mW row. The delay
+  bench gives a stress of 1,539 ps at tt (1,568 ps from ACT) and no extra precharge release at any corner.
+
+Margin branch (S4)
+------------------
+
+- **The landed sense amplifier reads a full split wrong with a firm GUARD.** ``benches/sa_full_split.sp``
+  holds one bitline at 0.1 V and lets the other float at VDD on 4.5 fF (the extracted bitline), GUARD
+  from a buf_8, DEXP right, and reads OUT - OUTB 0.95 ns after SAE. On the landed circuit (7.5 um branch
+  with its gates at VDD) the answer was wrong at all five corners: -0.81 V at tt, -0.98 V at ff, -0.26 V
+  at ss, -0.41 V at sf, -0.40 V at fs, with the high bitline kicked down by 446 mV at tt and 583 mV at ff
+  (``signoff sim signoff/pitram.toml sa_full_split`` on a copy of commit a93c8fc, schematic). The kick
+  is most likely the input device's own channel charge (not measured apart): before SAE its source
+  (TAIL) floats about a threshold below the bitline, so the device has no channel, and when SAE pulls
+  TAIL down the channel's charge comes from the 4.5 fF bitline.
+  A fixed branch compares the cell with a current set by GUARD, so any bitline kick larger than the
+  offset reads a strong cell as failing; in the macro only GUARDR's dip kept it right.
+- **Skew devices on the cell's own bitline (the fix).** In margin mode the side that answers against DEXP
+  now gets a skew device in parallel with its input device, on the same TAIL, whose gate is switched by a
+  pMOS onto the bitline that the cell should hold high. The branch then scales with the high bitline and
+  its kick, and a full split reads right. GUARD and DEXP are combined by two NAND gates in each sense
+  amplifier, so the skew gates sit at VSS in normal reads and DEXP toggles only small gates. Tried on the
+  way, all at tt with ``sa_offset`` (schematic):
+
+  =====================================================================  ===========================
+  margin branch                                                          designed offset at tt
+  =====================================================================  ===========================
+  skew on the low bitline, select device between SIDE and the skew       -7 to +1 mV (0.6 to 1.6 um)
+  same, select device between the skew and TAIL                          56 to 87 mV (1.5 to 6 um)
+  skew gate switched onto the low bitline (a wider input device)         23 mV (1.5 um), 32 mV (3 um)
+  skew gate switched onto the high bitline, L 0.30 um                    54 mV (1.5 um), 99 mV (3 um)
+  same, L 0.6 um or 1.0 um                                               8 to 47 mV
+  =====================================================================  ===========================
+
+  The first row draws no current: TAIL sits near 1 V while the latch decides, so a select device between
+  the branch and TAIL has about 0.2 V of gate drive. A longer skew device has a lower threshold in this
+  kit (reverse short-channel effect: at 0.2 V gate drive an L = 1.0 um device carries 13 times the
+  current of an L = 0.3 um device of equal W/L, at 1.2 V 1.5 times), but its larger gate slows the
+  switched gate and the offset fell. The high-bitline skew at 3.0 um read a full split right at every
+  corner in nominal runs, but with 40 mismatch samples it answered only 0.02 V at sf and 0.04 V at fs
+  0.95 ns after SAE (one and two samples under the 0.1 V row), because a skew device as wide as the input
+  device leaves a full split no current margin. At 3.5 um it read a full split wrong at ff. The skew is
+  2.5 um: margin_full_split at least 0.44 V in 40 samples at every corner (worst ss), designed offset
+  83.75 mV tt, 50.75 mV ss, 145.25 mV ff, 62.75 mV sf, 96.25 mV fs (``sa_offset``, schematic).
+- **What the fix costs.** The designed offset is lower and varies more than the fixed branch's (105.8 to
+  193.3 mV), and its mismatch sigma with GUARD high is 12 to 25 mV against about 10 mV, since the skew
+  device compares with the input device beside it. A cell that just passes the margin read at ss gives
+  50.75 mV x 0.738 (guard_band at ss) = 37.5 mV in a normal read, five normal-read offset sigmas
+  (7.43 mV), where the fixed branch gave six. The guard_band row (0.45) is met at every corner and is
+  not changed.
+- **Normal read after a margin read took a partly short tap.** In the delay bench the normal read follows
+  a margin read. With the fixed branch, GUARDR drove 32 gates of 7.5 x 0.30 um from a dfrbpq_1 and was
+  still falling when the tap select chose, so SAE came 564 ps after START instead of 734 ps, and the
+  split at SAE was 634 mV at tt instead of 871 mV. The macro's function and read benches, in which
+  normal reads follow normal reads, were not affected. With the light GUARDR of the new branch the delay
+  bench reads the normal tap: guard_band 0.887 tt, 0.738 ss, 0.990 ff, 0.812 sf, 0.877 fs.
 
 Run time and solver options
 ---------------------------

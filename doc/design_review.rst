@@ -155,9 +155,11 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        the high bitline, which falls while the latch decides, loses to the branch, and nominal cells fail
        the margin read.
      - high
-     - Found, not fixed: the landed circuit is kept. A branch that stays weaker than the input device
-       at a falling bitline needs a redesign of the margin mode and new guard-band figures at
-       every corner (``doc/design_notes.rst``, power row). It stands in ``signoff/pending``
-       (margin-branch).
-     - The calibrate deck at ff, cut at 300 ns, rerun by ngspice with one change at a time (recorded in
-       ``doc/design_notes.rst``); ``calibrate`` at ff in CI on the landed circuit.
+     - Fixed. The fixed branch is replaced by a skew device beside each input device whose gate a pMOS
+       switches onto the bitline that the cell should hold high, so the branch scales with that bitline
+       and its kick. GUARD and DEXP meet in NAND gates inside the sense amplifier, so GUARDR drives small
+       gates. The designed offset is lower than before (50.75 mV at ss to 145.25 mV at ff) and varies
+       more with mismatch (``doc/design_notes.rst``, margin branch).
+     - ``sa_full_split`` margin_full_split row (a full split on floating bitlines with a firm GUARD, 40
+       samples at every corner), which the landed branch failed at all five corners; planted fault
+       ``tests/faults/fixed_margin_branch.patch``; ``calibrate`` and ``function`` at every corner in CI.
