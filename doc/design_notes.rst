@@ -270,7 +270,7 @@ Margin branch (S4)
   corner in nominal runs, but with 40 mismatch samples it answered only 0.02 V at sf and 0.04 V at fs
   0.95 ns after SAE (one and two samples under the 0.1 V row), because a skew device as wide as the input
   device leaves a full split no current margin. At 3.5 um it read a full split wrong at ff. The skew is
-  2.5 um: margin_full_split at least 0.44 V in 40 samples at every corner (worst ss), designed offset
+  2.5 um: margin_full_split at least 0.44 V in 40 samples at every corner (worst ss; ``signoff sim`` at each corner, CI runs the row at tt), designed offset
   83.75 mV tt, 50.75 mV ss, 145.25 mV ff, 62.75 mV sf, 96.25 mV fs (``sa_offset``, schematic).
 - **What the fix costs.** The designed offset is lower and varies more than the fixed branch's (105.8 to
   193.3 mV), and its mismatch sigma with GUARD high is 12 to 25 mV against about 10 mV, since the skew
@@ -284,6 +284,11 @@ Margin branch (S4)
   split at SAE was 634 mV at tt instead of 871 mV. The macro's function and read benches, in which
   normal reads follow normal reads, were not affected. With the light GUARDR of the new branch the delay
   bench reads the normal tap: guard_band 0.887 tt, 0.738 ss, 0.990 ff, 0.812 sf, 0.877 fs.
+- **Faster reads as a side effect.** The 7.5 um branch put two large drains on each latch side node; the
+  skew branch puts one 2.5 um drain there. In the clean-clone ``.ci/run`` of commit d9783c3 the function
+  bench reads in 1.78 ns at tt, 2.77 ns at ss and 1.40 ns at ff (2.05, 3.29 and 1.62 ns before), and the
+  read bench at ss in 2.81 ns at -40 C and 2.91 ns at 125 C (3.24 and 3.29 ns before), all on the
+  extracted array. The calibrate bench kept 78 cycles with no rail or read error at all five corners.
 
 Run time and solver options
 ---------------------------
@@ -373,7 +378,9 @@ the first minus the second, in mV of threshold shift, and must be negative. The 
 crossing`` on the landed circuit (schematic: the 7.5 um margin branch, the normal tap at D7, the five-stage
 stress from ACT). The same run on the circuit of the third power attempt (NOR gates, STRESS flop) gave
 every entry of the table to 0.1 mV, and the first run, before the branch and the tap, the same picture
-within about 3 mV: 10 of 20 pairs open, the worst +142.2 mV.
+within about 3 mV: 10 of 20 pairs open, the worst +142.2 mV. ``make crossing`` on the skew branch of S4
+with the STRESS flop (commit d9783c3) gave every entry of the table again to 0.1 mV, since the margin read
+decides these cells by whether they flip, not by the offset (first entry below).
 
 =======  ============  ============  ============  ============
 process  1.08→1.32 V   1.32→1.08 V   -40→125 C     125→-40 C

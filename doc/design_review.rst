@@ -69,11 +69,12 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - Margin offset raised to 106 mV at ss (7.5 um branch) and the normal tap moved from D5 to D7, so a
        cell that just passes the margin read splits at least 48 mV (six offset sigmas) at the normal tap.
        The crossing runs hold the margin read at one supply or temperature against a long read at the
-       other. On the landed circuit 10 of 20 pairs are open: calibration at 1.32 V lets through cells
+       other. On the circuit before S4's fix and after it (the same table to 0.1 mV) 10 of 20 pairs are open: calibration at 1.32 V lets through cells
        that flip at 1.08 V (up to +23.4 mV of threshold at ss), and calibration in the cold cells that flip
        when hot (up to +139.8 mV at ff). A read-stability drift is not closed by the margin read; it stays
-       in ``signoff/pending`` (crossing-window) after two attempts, for the margin-branch redesign (S4)
-       and the model's escape probability.
+       in ``signoff/pending`` (crossing-window) after two attempts; the third waits for the margin
+       model's escape probability, and the remaining options (a harsher margin rail, recalibration once
+       the die is warm) change the architecture.
      - ``delay`` guard_band row (normal over margin split at least 0.45, every corner); ``make
        crossing`` (recorded, results in ``doc/design_notes.rst``).
    * - R9
@@ -127,8 +128,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        each stopped a calibrate bench ("timestep too small", at ss or sf, the last two past 560 ns), so
        the whole-macro decks share gear at reltol 2e-3 in ``benches/macro_options.inc``. Against gear at reltol 1e-4 the
        function bench at tt gives the same errors, cycles and rails, VVDD within 0.03 % and access within
-       1.13 %. The bar of 1.5 s of CPU a simulated ns is not met (3.97 s on a loaded machine), and CI takes
-       about 100 minutes, not 60.
+       1.13 %. The bar of 1.5 s of CPU a simulated ns is not met (3.97 s on a loaded machine), and CI took
+       106 minutes on commit d9783c3, not 60.
      - ``make options-compare`` and ``make cpu-time`` (figures in the README); the CI run time.
    * - S2
      - The delay bench gave a 15.9 mV margin split at ss against a 27.8 mV offset, yet the calibrate
@@ -161,5 +162,6 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        gates. The designed offset is lower than before (50.75 mV at ss to 145.25 mV at ff) and varies
        more with mismatch (``doc/design_notes.rst``, margin branch).
      - ``sa_full_split`` margin_full_split row (a full split on floating bitlines with a firm GUARD, 40
-       samples at every corner), which the landed branch failed at all five corners; planted fault
-       ``tests/faults/fixed_margin_branch.patch``; ``calibrate`` and ``function`` at every corner in CI.
+       samples; CI runs it at tt, the other four corners were run with ``signoff sim``), which the landed branch failed at all five corners in nominal runs;
+       planted fault ``tests/faults/fixed_margin_branch.patch``; ``calibrate`` and ``function`` at every
+       corner in CI.

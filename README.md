@@ -74,30 +74,31 @@ Figures come from ngspice 45 with the kit's PSP models. The bitcell, column and 
 schematics (with the kit's junction areas and estimated wire loads). The read, standby, power, function and
 calibrate benches simulate the drawn array's capacitance-only extraction with the periphery as schematic,
 and are marked "extracted array" below. The run that made each figure is named beside it, as
-`signoff sim signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 144bf0a (the
-circuits of the landed state, 6,006 s on 8 cores). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design
+`signoff sim signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit d9783c3
+(6,371 s on 8 cores, with two crossing runs beside it for its first half hour). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design
 off. That run ended SIGNOFF OPEN for the macro, with every failing row in `signoff/pending`, and SIGNOFF PASS for the drawn
 array alone. What is not met is listed in `signoff/pending`.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
 | words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
-| read access in the function bench, clock to Q (function.t_access_ns) | | 2.05 ns | 3.29 ns (ss); 1.62 ns at ff | `function` (extracted array) |
+| read access in the function bench, clock to Q (function.t_access_ns) | | 1.78 ns | 2.77 ns (ss); 1.40 ns at ff | `function` (extracted array) |
 | calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at all five | `calibrate` (extracted array) |
 | partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 0 at all five | `calibrate` (extracted array) |
 | words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 at all five | `calibrate` (extracted array) |
-| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.29 ns (ss, 125 C); 3.24 ns at -40 C | `read --corner ss` (extracted array) |
+| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.91 ns (ss, 125 C); 2.81 ns at -40 C | `read --corner ss` (extracted array) |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` |
-| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.6 uA, engine estimate included | `standby --corner ff` (extracted array) |
-| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.406 mW, engine estimate included (open) | | `power --corner tt` (extracted array) |
-| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 634.7 mV | 336.1 mV (sf) | `delay` |
-| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.631 | 0.507 (ss) | `delay` |
+| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.9 uA, engine estimate included | `standby --corner ff` (extracted array) |
+| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.328 mW, engine estimate included | | `power --corner tt` (extracted array) |
+| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 871.3 mV | 492.6 mV (ss) | `delay` |
+| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.887 | 0.738 (ss) | `delay` |
 | extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` |
-| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1005.6 mV | 661.1 mV (sf) | `delay` |
-| designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 134.5 mV | 193.3 mV (ff), 105.8 mV (ss) | `sa_offset` |
-| sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 7.2 mV | | `sa_offset --corner tt` |
+| margin-read split (delay.split_guard_mv) | goal above the margin offset | 982.4 mV | 642.8 mV (sf) | `delay` |
+| designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` |
+| sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` |
+| margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (tt in CI; the other four corners as `signoff sim`) |
 | latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1092.6 ps (ss, -40 C), 976.7 ps at 125 C; 884.0 ps worst of 19 mismatch samples (the 20th stopped, see `doc/design_notes.rst`) | `make read-mismatch` (extracted array) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` |
 | drawn array alone: standby, rail error (array_standby) | at most 2 uA, 10 mV | 0.0058 uA, 0.011 mV | 1.30 uA (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
@@ -106,16 +107,16 @@ The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V, 27 C), ss (1.0
 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share of power and standby current comes
 from its synthesised gates without wire load, so it is an estimate until the engine is routed.
 
-The power row is open after three attempts (`doc/design_notes.rst`). The third found where the power goes,
-margin-read circuits that switch in every access, and met the row at 0.337 mW, but the same change failed
-the function and calibrate benches at ff and was reverted. Cut runs of the calibrate deck at ff with one
-change at a time found why: the margin read of a nominal cell at ff passes only because GUARDR, which
-drives the 32 branch gates, is kicked down while the latches decide. With GUARDR held by a buffer the
-landed sense amplifier fails the same reads. That weakness of the margin branch (S4 in
-`doc/design_review.rst`, margin-branch in `signoff/pending`) has to be designed out before the power
-change can come back. The guard band across conditions is open too (crossing-window in `signoff/pending`),
-and so are the parts that come next: the margin model, the engine's flow, the cell-ratio and logic faults,
-and the datasheet.
+The margin branch of the sense amplifier was redesigned (S4 in `doc/design_review.rst`). The first
+branch, a fixed current with its gates at VDD, read a strong cell wrong once the high bitline was kicked
+down by its own input device, and passed in the macro only because GUARDR dipped. The branch is now a
+skew device beside each input device whose gate is switched onto the bitline that the cell should hold
+high, and the `sa_full_split` bench holds it to reading a full split right in 40 samples at every corner
+(a planted fault with the fixed branch must fail it). The designed offset is lower than before (50.75 mV
+at ss to 145.25 mV at ff). With the branch gates low in normal reads and the stress delay running only in
+margin reads, the power row is met (fourth attempt, `doc/design_notes.rst`). The guard band across
+conditions is open (crossing-window in `signoff/pending`), and so are the parts that come next: the
+margin model, the engine's flow, the cell-ratio and logic faults, and the datasheet.
 
 ![Partition rails and CAL_DONE in the calibrate bench at tt](doc/calibration.png)
 
@@ -186,7 +187,7 @@ past that point and stopped at 590.5 ns, and gear at reltol 5e-3 stopped the cal
 measurements are in `doc/design_notes.rst`.
 
 `make -j 2 options-compare` holds the function bench at tt at these options against gear at reltol 1e-4
-(extracted array, the circuit before the power changes of the third power attempt):
+(extracted array, the circuit before the skew margin branch of S4 and the STRESS flop; not rerun on them):
 
 | figure | chosen options | gear, reltol 1e-4 | difference |
 |---|---|---|---|
@@ -196,8 +197,8 @@ measurements are in `doc/design_notes.rst`.
 | access in the function bench | 2.053 ns | 2.030 ns | +1.13 % |
 
 `make cpu-time` gave 4,463 s of CPU for the 1,125 ns of that run, 3.97 s a simulated ns, with seven other
-simulations on the machine, against the bar of 1.5 s. The bar is not met, and a clean-clone `.ci/run`
-takes about 100 minutes instead of 60.
+simulations on the machine, against the bar of 1.5 s (same circuit as the comparison above). The bar is
+not met, and the clean-clone `.ci/run` of commit d9783c3 took 106 minutes instead of 60.
 
 ## Tools
 
