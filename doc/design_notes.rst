@@ -80,6 +80,10 @@ Column
   ss, 1.08 V, -40 C) gives 884.0 ps at worst (sample 2) and 1,092.6 ps with no mismatch. Sample 11 of the
   20 stopped at 58 ns with "timestep too small" at an internal node of the bench's clock pin buffer
   (xbclk.net1), so 19 samples decide the figure; the stop is a miss of that run and is kept.
+  On the skew branch of S4 (commit 10cf20f) ``make read-mismatch`` gives 956.4 ps at worst (sample 8)
+  and 1,025.9 ps with no mismatch, over 16 samples: samples 4, 5, 15 and 16 stopped with "timestep too
+  small" between 27 and 68 ns, at internal nodes of the bench's pin buffers (xbrst.net1, xbclk.net1,
+  xbselh0.net1). They are kept as misses of that run; their cause was not looked into.
 - **Control-language traps.** In ngspice's control language ``<`` and ``>`` redirect output, so ``lt``
   and ``gt`` are used, and vectors made by ``let`` vanish with each ``tran``, so the offset search keeps its
   state in the ``const`` plot.

@@ -146,7 +146,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - Measured, not changed: precharge returns about 980 ps after DONE, and the worst margin from any
        column's latch decision to precharge returning is 884.0 ps over 19 fixed-seed samples at ss,
        -40 C (extracted array, landed circuit). The 20th sample stopped at 58 ns in the bench's clock
-       pin buffer ("timestep too small") and is kept as a miss of that run.
+       pin buffer ("timestep too small") and is kept as a miss of that run. On the skew branch of S4:
+       956.4 ps over 16 samples, four stopped in the bench's pin buffers (kept as misses).
      - ``read`` sense_margin stretch row at ss, nominal only (extracted array); ``make read-mismatch``
        runs the same bench over 20 fixed-seed samples (recorded).
    * - S4

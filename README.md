@@ -99,7 +99,7 @@ array alone. What is not met is listed in `signoff/pending`.
 | designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` |
 | sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` |
 | margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (tt in CI; the other four corners as `signoff sim`) |
-| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1092.6 ps (ss, -40 C), 976.7 ps at 125 C; 884.0 ps worst of 19 mismatch samples (the 20th stopped, see `doc/design_notes.rst`) | `make read-mismatch` (extracted array) |
+| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1025.9 ps (ss, -40 C), 924.6 ps at 125 C (`signoff sim`); 956.4 ps worst of 16 mismatch samples (four stopped, see `doc/design_notes.rst`) | `make read-mismatch` (extracted array) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` |
 | drawn array alone: standby, rail error (array_standby) | at most 2 uA, 10 mV | 0.0058 uA, 0.011 mV | 1.30 uA (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
 
