@@ -39,8 +39,9 @@ XLOADB nb outb vdd 0 sg13g2_inv_1
 .control
 tran 2p 3.5n
 * FIGURES
-* right_high and right_low are the latch's answer 1 ns after SAE, as OUT - OUTB, with the sign that the
-* cell gives: both must be near +VDD. bl_kick is how far the high bitline falls while the latch decides.
+* right_one and right_zero are the latch's answer 0.95 ns after SAE, as OUT - OUTB with the sign that the
+* cell gives, and right_min the smaller: a right answer is positive. bl_kick_mv is how far the high bitline
+* falls in the first read while the latch decides.
 meas tran out_one find v(out) at=1.45n
 meas tran outb_one find v(outb) at=1.45n
 meas tran out_zero find v(out) at=3.45n

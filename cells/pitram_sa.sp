@@ -46,9 +46,9 @@ XPGR GR SELRB BL VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XNGR GR SELRB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPGL GL SELLB BLB VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XNGL GL SELLB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-* The skew devices have the input devices' L, drain and source. 3.0 um sets the offset to 99 mV at tt,
-* 61 mV at ss and 176 mV at ff (sa_offset), and a full split reads right at every corner in 40 samples
-* (sa_full_split); with 3.5 um a full split read wrong at ff.
+* The skew devices have the input devices' L, drain and source. 2.5 um sets the offset to 83.75 mV at tt,
+* 50.75 mV at ss and 145.25 mV at ff (sa_offset), and a full split reads right at every corner in 40
+* samples (sa_full_split); 3.0 um missed that at sf and fs, and 3.5 um read a full split wrong at ff.
 XKDR SIDE GR TAIL VSS sg13_lv_nmos w=2.50u l=0.30u ng=1
 XKDL SIDEB GL TAIL VSS sg13_lv_nmos w=2.50u l=0.30u ng=1
 .ends

@@ -274,8 +274,8 @@ Margin branch (S4)
   corner in nominal runs, but with 40 mismatch samples it answered only 0.02 V at sf and 0.04 V at fs
   0.95 ns after SAE (one and two samples under the 0.1 V row), because a skew device as wide as the input
   device leaves a full split no current margin. At 3.5 um it read a full split wrong at ff. The skew is
-  2.5 um: margin_full_split at least 0.44 V in 40 samples at every corner (worst ss; ``signoff sim`` at each corner, CI runs the row at tt), designed offset
-  83.75 mV tt, 50.75 mV ss, 145.25 mV ff, 62.75 mV sf, 96.25 mV fs (``sa_offset``, schematic).
+  2.5 um: margin_full_split at least 0.44 V in 40 samples at every corner (worst ss; ``signoff sim`` at
+  each corner, CI runs the row at tt), designed offset 83.75 mV tt, 50.75 mV ss, 145.25 mV ff, 62.75 mV sf, 96.25 mV fs (``sa_offset``, schematic).
 - **What the fix costs.** The designed offset is lower and varies more than the fixed branch's (105.8 to
   193.3 mV), and its mismatch sigma with GUARD high is 12 to 25 mV against about 10 mV, since the skew
   device compares with the input device beside it. A cell that just passes the margin read at ss gives
@@ -284,12 +284,13 @@ Margin branch (S4)
   not changed.
 - **Normal read after a margin read took a partly short tap.** In the delay bench the normal read follows
   a margin read. With the fixed branch, GUARDR drove 32 gates of 7.5 x 0.30 um from a dfrbpq_1 and was
-  still falling when the tap select chose, so SAE came 564 ps after START instead of 734 ps, and the
+  most likely still falling when the tap select chose (inferred from the timing, GUARDR's waveform was
+  not looked at), so SAE came 564 ps after START instead of 734 ps, and the
   split at SAE was 634 mV at tt instead of 871 mV. The macro's function and read benches, in which
   normal reads follow normal reads, were not affected. With the light GUARDR of the new branch the delay
   bench reads the normal tap: guard_band 0.887 tt, 0.738 ss, 0.990 ff, 0.812 sf, 0.877 fs.
-- **Faster reads as a side effect.** The 7.5 um branch put two large drains on each latch side node; the
-  skew branch puts one 2.5 um drain there. In the clean-clone ``.ci/run`` of commit d9783c3 the function
+- **Faster reads as a side effect.** Each latch side node carried a 7.5 um branch drain and now carries a
+  2.5 um one, the most likely reason (not measured apart). In the clean-clone ``.ci/run`` of commit d9783c3 the function
   bench reads in 1.78 ns at tt, 2.77 ns at ss and 1.40 ns at ff (2.05, 3.29 and 1.62 ns before), and the
   read bench at ss in 2.81 ns at -40 C and 2.91 ns at 125 C (3.24 and 3.29 ns before), all on the
   extracted array. The calibrate bench kept 78 cycles with no rail or read error at all five corners.
