@@ -1,19 +1,33 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# The ten whole-macro runs, of about an hour each, set the run time. With more jobs than cores they
-# all start at once instead of in two waves.
-JOBS ?= $(shell expr $$(nproc) + 4)
+# Five whole-macro runs of over an hour set the run time, one ngspice thread each. With more jobs than
+# cores every one of them slows, so signoff gets one job a core.
+JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 ENGINE := build/rtl/pitram_cal.vvp
 GATES := build/rtl/pitram_cal_gates.sp
 RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
+PACKAGES := build/python-packages.stamp
+GDS := build/layout/pitram_array.gds
 
-.PHONY: all engine layout generated sizing test pytest signoff typical calibrate-raised cpu-time options-compare read-mismatch crossing clean
+.PHONY: all setup engine layout generated sizing test pytest signoff calibrate-raised cpu-time options-compare read-mismatch crossing plots clean
 
 # WHOLE MACRO AT TYPICAL
-all: engine
-	$(SIGNOFF) sim signoff/pitram.toml function calibrate --corner tt --out build/typical -j 2
+all: setup
+	@echo "== function bench at tt: weak-cell window (about a minute), then one whole-macro transient of"
+	@echo "   1,285 ns on one thread (about 75 minutes); results in build/typical/spec/function/tt"
+	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/typical
+
+# SET-UP
+# The Python packages, the engine for d_cosim and its gates, and the drawn array. signoff extracts the
+# array when a bench needs it.
+setup: $(PACKAGES) engine $(GDS)
+
+$(PACKAGES): requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ENGINE
 # The behavioural engine runs under d_cosim in the whole-macro benches; its synthesised gates stand in
@@ -29,9 +43,12 @@ $(GATES): rtl/pitram_cal.sv rtl/synth_engine.tcl
 	yosys -q -l build/rtl/synth_engine.log -c rtl/synth_engine.tcl
 
 # DRAWN ARRAY
-layout:
+layout: $(PACKAGES)
 	$(PYTHON) layout/pitram_array.py
 	$(PYTHON) layout/rules.py
+
+$(GDS): layout/pitram_array.py layout/rules.py $(PACKAGES)
+	$(MAKE) layout
 
 # GENERATED SOURCES
 generated:
@@ -42,12 +59,12 @@ sizing:
 	$(PYTHON) sizing/sweep.py
 
 # TESTS
-test: engine pytest signoff
+test: setup pytest signoff
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: engine layout
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -56,13 +73,18 @@ signoff: engine layout
 	@cat signoff/pending
 
 # RECORDED RUNS
-# The weak cell of the calibrate row has a lowered threshold on the pull-down of its 1 side: normal read
+# The weak cell of the function run has a lowered threshold on the pull-down of its 1 side: normal read
 # current, flipped by a long read. This run raises the other pull-down's threshold instead, which also
 # cuts the read current. That shift has a window at tt, ff and fs, but none at ss and sf.
-calibrate-raised: engine
+calibrate-raised: setup
 	mkdir -p build/recorded/calibrate-raised
-	$(SIGNOFF) sim signoff/pitram.toml calibrate --corner tt --out build/recorded/calibrate-raised \
-		-D calibrate_args="--device XPDL --sign +"
+	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/calibrate-raised \
+		-D function_args="--device XPDL --sign +"
+
+# The calibration plot, from the raw file of the function run at tt that make writes.
+plots: $(PACKAGES)
+	$(PYTHON) doc/plot_calibration.py build/typical/spec/function/tt/function.raw \
+		--title "function bench at tt, extracted array"
 
 # The bar is 1.5 s of CPU per simulated ns for a whole-macro run at tt on one thread. The run is the chosen
 # side of options-compare.
@@ -71,7 +93,7 @@ cpu-time: build/recorded/options/chosen.log
 
 # S3: DONE of column 0 ends every read. The read bench at ss over 20 fixed-seed mismatch samples prints the
 # worst time from any column's latch decision to precharge returning (sense_margin_ps).
-read-mismatch: engine layout
+read-mismatch: setup
 	$(SIGNOFF) sim signoff/pitram.toml read --corner ss --samples 20 -j 4 --out build/recorded/read-mismatch
 
 # The function bench at the whole-macro options of benches/macro_options.inc against gear at reltol 1e-4.
@@ -83,13 +105,13 @@ options-compare: build/recorded/options/chosen.log build/recorded/options/tight.
 
 # Each log is written beside its target and moved in place only when the run passed, so a failed run
 # leaves its .tmp to read and is run again by the next make.
-build/recorded/options/chosen.log: engine
+build/recorded/options/chosen.log: setup
 	mkdir -p $(dir $@)
 	$(PYTHON) scripts/cpu_time.py --stimulus benches/function_stimulus.inc --name "function at tt" -- \
 		$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/options/chosen > $@.tmp
 	mv $@.tmp $@
 
-build/recorded/options/tight.log: engine
+build/recorded/options/tight.log: setup
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --at tight=1 --out build/recorded/options/tight > $@.tmp 2>&1
 	mv $@.tmp $@

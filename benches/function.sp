@@ -1,4 +1,4 @@
-Whole PITRAM macro: reset, calibration with no weak cell, 16 writes and 16 reads at 100 MHz
+Whole PITRAM macro with one weak cell: reset, calibration, the last pattern read back, 16 writes and 16 reads at 100 MHz
 .include cells/pitram.sp
 .include benches/function_stimulus.inc
 .csparam vhalf = {vdd / 2}
@@ -24,8 +24,14 @@ XDUT clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d
 + v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12)
 + v(d13) v(d14) v(d15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.xcore.vvdd0) v(xdut.xcore.vvdd1) v(xdut.xcore.vvdd2) v(xdut.xcore.vvdd3)
++ v(xdut.xcore.xarray.xr6c4_q) v(xdut.xcore.xarray.xr6c4_qb)
 
 .control
+* WEAK CELL
+* The function command puts the threshold shift of one pull-down here and names its storage nodes in the
+* .save line above and in the checks. Row and column are WEAK_ROW and WEAK_COLUMN of make_stimulus.py.
+alter @n.xdut.xcore.xarray.xr6c4.xpdr.nsg13_lv_nmos[delvto] = 0
+
 * TIGHT RUN
 * With tight = 1 the bench runs at gear and reltol 1e-4 as the reference of make options-compare. On one
 * thread that run would pass the bench's 180 minutes, so it takes two, which change only the rounding.
@@ -34,10 +40,17 @@ if tight ne 0
   set num_threads=2
 end
 tran 50p $&t_stop 0 1n
+rusage all
+write function.raw
 .include benches/macro_checks.inc
 
+* WEAK CELL AFTER ITS LAST READ
+meas tran weak_q find v(xdut.xcore.xarray.xr6c4_q) at=$&t_weak_check
+meas tran weak_qb find v(xdut.xcore.xarray.xr6c4_qb) at=$&t_weak_check
+let weak_bit = weak_q gt weak_qb
+print weak_bit
+
 * ACCESS
-* scripts/access.py replays the pin accesses, so calibration, with CE low at the pins, is passed over.
 set wr_singlescale
 set wr_vecnames
 wrdata access.txt v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3)

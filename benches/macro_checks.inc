@@ -26,22 +26,30 @@ meas tran vvdd2_low min v(xdut.xcore.vvdd2) from=$&t_accesses to=$&t_stop
 meas tran vvdd3_low min v(xdut.xcore.vvdd3) from=$&t_accesses to=$&t_stop
 
 * WORDS READ
-* Q is taken as a 16-bit number at each check and compared with the expected word.
+* Q is taken as a 16-bit number at each check and compared with the expected word. The first
+* calibration_checks reads return the last calibration pattern, the rest the words written from the pins.
 let qword = (v(q0) gt vhalf) + 2 * (v(q1) gt vhalf) + 4 * (v(q2) gt vhalf) + 8 * (v(q3) gt vhalf)
 let qword = qword + 16 * (v(q4) gt vhalf) + 32 * (v(q5) gt vhalf) + 64 * (v(q6) gt vhalf)
 let qword = qword + 128 * (v(q7) gt vhalf) + 256 * (v(q8) gt vhalf) + 512 * (v(q9) gt vhalf)
 let qword = qword + 1024 * (v(q10) gt vhalf) + 2048 * (v(q11) gt vhalf) + 4096 * (v(q12) gt vhalf)
 let qword = qword + 8192 * (v(q13) gt vhalf) + 16384 * (v(q14) gt vhalf) + 32768 * (v(q15) gt vhalf)
 let wrong = abs(qword - v(expected)) gt 0.5
+let read_errors = 0
 let errors = 0
 let check = 0
 while check lt checks
   let t_check = t_first_check + check * 10n
   meas tran word_wrong find wrong at=$&t_check
-  let errors = errors + word_wrong
+  if check lt calibration_checks
+    let read_errors = read_errors + word_wrong
+  else
+    let errors = errors + word_wrong
+  end
   let check = check + 1
 end
 if vecmax(done_high) eq 0
-  let errors = checks
+  let read_errors = calibration_checks
+  let errors = checks - calibration_checks
 end
+print read_errors
 print errors

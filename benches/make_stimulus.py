@@ -31,6 +31,14 @@ def checkerboard(address):
     return checkerboard_inverse(address) ^ 0xFFFF
 
 
+# WEAK CELL OF THE FUNCTION BENCH
+# The weak cell flips on a read only while it holds 0. Both the last calibration pattern and its row's
+# address-unique word leave a 0 in it, so every read of that word after calibration reads it in its weak
+# state and fails if its partition was left on VDDL.
+WEAK_ROW, WEAK_COLUMN = 6, 4
+assert not (checkerboard_inverse(WEAK_ROW) | word(WEAK_ROW)) >> WEAK_COLUMN & 1
+
+
 def array_state(array, pattern):
     """.ic lines that start every cell of the extracted array in a pattern (x1/q is x1_q there)."""
     lines = ["* ARRAY STATE AT THE START",
@@ -60,6 +68,8 @@ class Stimulus:
         self.array = array
         self.pins = {"ce": {}, "we": {}, **{f"a{bit}": {} for bit in range(4)}, **{f"d{bit}": {} for bit in range(16)}}
         self.checks = []
+        self.weak_check = None
+        self.calibration_checks = 0  # the first checks read the last calibration pattern
 
     def access(self, index, write, address, data=0):
         self.pins["ce"][index] = 1
@@ -101,27 +111,29 @@ class Stimulus:
         lines += array_state(*self.array)
         lines.append(f".csparam t_first_check = {self.checks[0][0] * 1e-9 if self.checks else 0:g}")
         lines.append(f".csparam checks = {len(self.checks)}")
+        if self.calibration_checks:
+            lines.append(f".csparam calibration_checks = {self.calibration_checks}")
+        if self.weak_check is not None:
+            lines.append(f".csparam t_weak_check = {self.weak_check * 1e-9:g}")
         lines.append(f".csparam t_stop = {edge_ns(self.end_edge) * 1e-9:g}")
         return "\n".join(lines) + "\n"
 
 
 def function():
-    stimulus = Stimulus(USER_START_EDGE + 32, MACRO)
-    for address in range(16):
-        stimulus.access(USER_START_EDGE + address, True, address, word(address))
-    for address in range(16):
-        index = USER_START_EDGE + 16 + address
-        stimulus.access(index, False, address)
-        stimulus.check(index, word(address))
-    return stimulus
-
-
-def calibrate():
-    stimulus = Stimulus(USER_START_EDGE + 16, MACRO)
+    """Calibration, the last pattern read back, then address-unique words written and read back."""
+    stimulus = Stimulus(USER_START_EDGE + 48, MACRO)
     for address in range(16):
         index = USER_START_EDGE + address
         stimulus.access(index, False, address)
         stimulus.check(index, checkerboard_inverse(address))
+    for address in range(16):
+        stimulus.access(USER_START_EDGE + 16 + address, True, address, word(address))
+    for address in range(16):
+        index = USER_START_EDGE + 32 + address
+        stimulus.access(index, False, address)
+        stimulus.check(index, word(address))
+    stimulus.calibration_checks = 16
+    stimulus.weak_check = edge_ns(USER_START_EDGE + 32 + WEAK_ROW) + CHECK_NS
     return stimulus
 
 
@@ -154,7 +166,7 @@ def standby():
     return stimulus
 
 
-BENCHES = {"function": function, "calibrate": calibrate, "read": read, "power": power, "standby": standby}
+BENCHES = {"function": function, "read": read, "power": power, "standby": standby}
 
 
 def main():

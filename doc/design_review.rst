@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work, and a second reading of the plan against the specification
-added three cases (C1 to C3). A review of the first landed macro added S1 to S3, and the search for the third power attempt's failure added S4. Each finding is kept below
+added three cases (C1 to C3). A review of the first landed macro added S1 to S3, and the search for the third power attempt's failure added S4.
+A review of the drawn and cornered macro added S5 to S7, and a reading of the plan changed for S5 and S6
+added V1 to V5. Each finding is kept below
 with its severity, what was done and the test or run that covers it. "Pending" means the covering run exists in CI but the row is not met yet, and "later"
 means the covering part is not built yet and stands in ``signoff/pending``.
 
@@ -21,7 +23,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - high
      - Two-edge read latency in ``rtl/pitram_cal.sv``. GUARD and the expected word travel with the
        address. CAL_ACT stays high one cycle after the last write.
-     - ``calibrate`` and ``function`` at tt (whole macro); the ``logic`` bench, which also fails a compare
+     - ``function`` at every corner (whole macro); the ``logic`` bench, which also fails a compare
        one edge early or late (25 checks each, tried on a copy during development).
    * - R2
      - A symmetric sense amplifier reads any split of the right sign, so a shortened pulse alone sets no
@@ -30,7 +32,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - Margin mode in ``pitram_sa``: with GUARD = 1 a designed offset against DEXP, the registered
        write-data line, which carries the expected word during calibration reads. The offset is now
        106 mV at ss to 172 mV at ff (see R8).
-     - ``delay`` (guard_pass, guard_wrong), ``sa_offset`` (guard_offset_mv), ``calibrate``.
+     - ``delay`` (guard_pass, guard_wrong), ``sa_offset`` (guard_offset_mv), ``function``.
    * - R3
      - Bridge defaults leave the engine blind at 1.08 V and half-drive both header gates.
      - high
@@ -59,7 +61,7 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - medium
      - The whole-macro and core benches print every partition's VVDD. rail_errors counts a partition
        whose RAIL or measured VVDD is wrong.
-     - ``calibrate``, ``function``, ``read``.
+     - ``function``, ``read``.
    * - R8
      - A delay chain on VDD does not track a cell on VDDL, so a cell that passes the guard read at 1.32 V
        can misread at 1.08 V. The margin read also integrates about twice the split of a normal read,
@@ -95,20 +97,20 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        word is read once per pattern.
      - high
      - In a margin read the wordline opens about 1.3 ns (tt) before precharge is released, so the cell is
-       read-stressed with its bitlines clamped at VDD before the short split is sensed. The calibrate
+       read-stressed with its bitlines clamped at VDD before the short split is sensed. The function
        bench's weak cell is this case (lowered threshold on the pull-down of its 1 side), because that
        shift has a window at every corner.
-     - ``calibrate`` at every corner: met at all five with the schematic array; with the extracted array
-       and a three-stage stress the weak cell escaped at ff (rail_errors 1), so the stress now takes five
-       stages, not yet run at all five corners. ``make calibrate-raised`` (recorded run with the other
-       shift, not run yet).
+     - ``function`` at every corner (calibration_rails row). With the extracted array and a three-stage
+       stress the weak cell escaped at ff (rail_errors 1), so the stress takes five stages, met at all
+       five corners in the clean-clone runs of commits 144bf0a and d9783c3. ``make calibrate-raised`` (recorded run with the other
+       shift, not run on the present circuit).
    * - C2
      - Leftover data can hide a cell that cannot be written one way on VDDL.
      - high
      - The engine first writes the inverse checkerboard into all partitions together on VDDH (CAL_ALL
        forces every partition's predecode line), so every cell makes both transitions on VDDL.
        Calibration takes 73 cycles with no failing partition and 78 with one.
-     - ``logic`` bench (a cell that fails one write direction, both initial states); ``calibrate``.
+     - ``logic`` bench (a cell that fails one write direction, both initial states); ``function``.
    * - C3
      - The engine stays clocked after CAL_DONE and is left out of the power and standby budgets.
      - medium
@@ -164,5 +166,66 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        more with mismatch (``doc/design_notes.rst``, margin branch).
      - ``sa_full_split`` margin_full_split row (a full split on floating bitlines with a firm GUARD, 40
        samples; CI runs it at tt, the other four corners were run with ``signoff sim``), which the landed branch failed at all five corners in nominal runs;
-       planted fault ``tests/faults/fixed_margin_branch.patch``; ``calibrate`` and ``function`` at every
-       corner in CI.
+       planted fault ``tests/faults/fixed_margin_branch.patch``; ``function`` at every corner in CI.
+   * - S5
+     - Ten whole-macro runs of about an hour (function and calibrate at five corners) take nearly all of
+       CI's 88 to 106 minutes against its limit of 120, before the model and the flow join it.
+     - high
+     - One whole-macro run a corner. The function command finds the corner's weak-cell window, plants
+       its middle in the weak cell of the extracted array, and runs reset, calibration, 16 reads of the
+       last pattern, 16 writes and 16 reads. The calibration rows read its figures, and the calibrate
+       bench is gone. Each run prints its own wall and CPU seconds, CPU per simulated ns and solver
+       counts, and signoff runs one job a core.
+     - ``function`` at every corner (function_tt, function and the three calibration rows); per-corner
+       cost in the README from the clean-clone ``.ci/run``; run-time in ``signoff/pending``.
+   * - S6
+     - A cell calibrated in the cold or at 1.32 V passes the margin read and flips on a normal read when
+       hot or at 1.08 V. 10 of the 20 crossing pairs are open, the worst by +139.8 mV (ff, -40 to 125 C).
+     - high
+     - Later: a harder margin read (wordline on VDD during the stress, V2) with a read assist in every
+       normal read (V1), sized from the crossing table, and the over-rejection recorded (V5).
+     - Later (crossing-window in ``signoff/pending``, ``make crossing``).
+   * - S7
+     - Four of the 20 fixed-seed samples of ``make read-mismatch`` stopped with "timestep too small" in
+       the bench's pin buffers, so the worst sense margin stood on 16 samples.
+     - medium
+     - READ_MISMATCH_FIX
+     - ``make read-mismatch`` (recorded): READ_MISMATCH_RESULT
+   * - V1
+     - A read assist on VDDL alone makes VDDH the weaker read: at ff, 1.32 V, 125 C a cell rejected to
+       VDDH would flip there, and the weak-cell window closes. The underdrive also cuts guard_band at ss
+       below 0.45 at a fixed tap.
+     - high
+     - Later: the assist in every normal read relative to the partition's own rail, the window searched
+       with the product's read and its width printed, and the normal tap moved.
+     - Later (crossing-window).
+   * - V2
+     - A wordline pulled to VDD in the stress turns the driver's output pMOS on VVDD on backwards and
+       pushes over 130 uA from VDD into VDDL.
+     - high
+     - Later: a boost pMOS from VDD in pitram_wldrv, with the output pMOS held off during the stress.
+     - Later (crossing-window).
+   * - V3
+     - Merging the runs hardly shortens CI on 8 cores, since every ngspice run has one thread and CI's
+       floor is the longest single run.
+     - medium
+     - Taken as stated: the merge cuts whole-macro CPU and gives each of the five runs its own core, so
+       the model and the flow fit beside them. The cost of one run (device count, simulated length) is
+       the next lever.
+     - Run cost in the README from the clean-clone ``.ci/run``.
+   * - V4
+     - The weak cell at row 6, column 5 flips only while it holds 0, yet both the last calibration
+       pattern (0xAAAA) and row 6's address-unique word (0xC3A5) put a 1 there, so no read after
+       calibration touches its weak state.
+     - medium
+     - The weak cell moved to row 6, column 4, where both words hold 0 (``benches/make_stimulus.py``
+       asserts it). The function command prints the cell's stored bit after the last read of its word.
+     - ``function`` at every corner: weak_cell_kept row (weak_bit_errors) and calibration_reads;
+       ``tests/test_function.py``.
+   * - V5
+     - 40 pass or fail samples cannot give p^64: 40 of 40 passes still allow a cell failure rate of
+       3/40 at 95 %.
+     - medium
+     - Later: each sample's margin-read limit bisected as a threshold shift, with the mean and sigma
+       giving the false-reject probability at every corner.
+     - Later (crossing-window).

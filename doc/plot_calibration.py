@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot of the four partition rails and CAL_DONE from a calibrate run's raw file."""
+"""Plot of the four partition rails and CAL_DONE from a function run's raw file."""
 
 import argparse
 import re
@@ -31,7 +31,7 @@ def read_raw(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw", help="calibrate.raw of a calibrate run")
+    parser.add_argument("raw", help="function.raw of a function run")
     parser.add_argument("--out", default="doc/calibration.png")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)

@@ -135,7 +135,8 @@ def settle(time, values, start, end, expected, threshold):
     return crossing(window_time, window_values, into[-1], threshold) - start, True
 
 
-def measure(waves, vdd, sense=False):
+def measure(waves, vdd, sense=False, memory=None):
+    """Access figures of every read, against the words written from the pins or held in memory before."""
     threshold = vdd / 2
     time = waves["time"]
 
@@ -147,7 +148,7 @@ def measure(waves, vdd, sense=False):
 
     # SRAM FROM THE PINS
     edges = rising_edges(time, waves["clk"], threshold)
-    memory = {}
+    memory = dict(memory or {})
     reads = []
     for index, edge in enumerate(edges):
         if not high("ce", edge):

@@ -21,9 +21,9 @@ class CompareError(Exception):
 
 
 def figures(folder):
-    """Every "name = number" line of the run's ngspice log and post script log, the last value of each."""
+    """Every "name = number" line of the run's ngspice log and command log, the last value of each."""
     found = {}
-    for name in ("run.log", "post.log"):
+    for name in ("function.log", "command.log"):
         path = Path(folder) / name
         try:
             text = path.read_text()

@@ -16,8 +16,8 @@ def run_folder(folder, vvdd=1.0, access=2.0, cycles=73, rail1=0.0):
         lines.append(f"rail{partition}_v = {rail1 if partition == 1 else 0.0}")
         lines.append(f"vvdd{partition}_v = {vvdd}")
         lines.append(f"vvdd{partition}_low           =  {vvdd - 0.01:e} at=  9.957308e-07")
-    (folder / "run.log").write_text("Circuit: whole macro\n" + "\n".join(lines) + "\n")
-    (folder / "post.log").write_text(f"t_access_ns = {access}\nbit_errors = 0\n")
+    (folder / "function.log").write_text("Circuit: whole macro\n" + "\n".join(lines) + "\n")
+    (folder / "command.log").write_text(f"t_access_ns = {access}\nbit_errors = 0\n")
     return folder
 
 
@@ -46,16 +46,16 @@ def test_other_cycle_count_and_rail_miss(tmp_path):
     assert misses(tmp_path, chosen, run_folder(tmp_path / "b")) == ["cal_cycles", "rail1_v"]
 
 
-def test_missing_post_log_fails(tmp_path):
+def test_missing_command_log_fails(tmp_path):
     folder = run_folder(tmp_path / "a")
-    (folder / "post.log").unlink()
+    (folder / "command.log").unlink()
     with pytest.raises(compare_runs.CompareError):
         compare_runs.figures(folder)
 
 
 def test_garbled_log_fails(tmp_path):
     folder = run_folder(tmp_path / "a")
-    (folder / "run.log").write_text("cal_cycles = seventy\n")
+    (folder / "function.log").write_text("cal_cycles = seventy\n")
     with pytest.raises(compare_runs.CompareError):
         compare_runs.figures(folder)
 

@@ -261,18 +261,21 @@ module pitram_cal_tb;
     // CASES
     initial begin
         int cycles;
+        int length [5];     // calibration length by count of failing partitions
 
         // No weak cell
         start_case(1, 1'b0);
         check_reset_values("no weak cell");
         calibrate(cycles);
         check_finish("no weak cell", cycles, 73, 4'b0000);
+        length[0] = cycles;
 
         // One cell in partition 2 that flips on a VDDL read
         start_case(2, 1'b0);
         array.flip_zero[9][3] = 1'b1;
         calibrate(cycles);
         check_finish("partition 2 flips", cycles, 78, 4'b0100);
+        length[1] = cycles;
 
         // Found only by the very last read
         start_case(3, 1'b0);
@@ -300,6 +303,7 @@ module pitram_cal_tb;
         array.flip_zero[12][4]   = 1'b1;
         calibrate(cycles);
         check_finish("four partitions fail", cycles, 90, 4'b1111);
+        length[4] = cycles;
 
         // Two failing partitions
         start_case(7, 1'b0);
@@ -307,6 +311,16 @@ module pitram_cal_tb;
         array.flip_zero[14][9] = 1'b1;
         calibrate(cycles);
         check_finish("partitions 0 and 3 fail", cycles, 82, 4'b1001);
+        length[2] = cycles;
+
+        // Three failing partitions
+        start_case(9, 1'b0);
+        array.flip_zero[2][11]   = 1'b1;
+        array.margin[5][0]       = 1'b1;
+        array.stuck_set[13][6]   = 1'b1;
+        calibrate(cycles);
+        check_finish("partitions 0, 1 and 3 fail", cycles, 86, 4'b1011);
+        length[3] = cycles;
 
         // Reset while partition 2 is under test, after partition 0 has failed
         start_case(8, 1'b0);
@@ -339,6 +353,8 @@ module pitram_cal_tb;
 
         check(unknown_outputs == 0, $sformatf("%0d samples with x or z outputs after reset", unknown_outputs));
 
+        for (int count = 0; count < 5; count++)
+            $display("cal_cycles_failing%0d = %0d", count, length[count]);
         $display("failures = %0d", failed);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("%0d passed, %0d failed", passed, failed);

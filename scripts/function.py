@@ -1,27 +1,35 @@
 #!/usr/bin/env python3
-"""Calibration of the whole macro with one weak cell, at the corner that signoff gives."""
+"""The whole macro with one weak cell at the corner that signoff gives: calibration, then writes and reads."""
 
 import argparse
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import weak_window  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "calibrate.sp"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT / "benches"))
+import access  # noqa: E402
+import cpu_time  # noqa: E402
+import weak_window  # noqa: E402
+from make_stimulus import WEAK_COLUMN, WEAK_ROW, checkerboard_inverse  # noqa: E402
+
+DECK = ROOT / "benches" / "function.sp"
+STIMULUS = ROOT / "benches" / "function_stimulus.inc"
 ENGINE = ROOT / "build" / "rtl" / "pitram_cal.vvp"
 LEVELS = ("pitram_array.sp", "pitram_core.sp", "pitram.sp")
-WEAK_ROW, WEAK_COLUMN = 6, 5
 ROWS_PER_PARTITION = 4
 RAIL_TOLERANCE = 0.05
 WEAK_ALTER = re.compile(r"^alter @n\.xdut\.xcore\.xarray\.xr\d+c\d+\.xpd[lr]\.nsg13_lv_nmos\[delvto\] = \S+$", re.M)
+WEAK_NODE = re.compile(r"xdut\.xcore\.xarray\.xr\d+c\d+_(qb?)\b")
+TIGHT = re.compile(r"(?m)^\.param tight = \S+$")
+WEAK_BIT_WRITTEN = 0  # both words that the weak cell holds after calibration leave it at 0
 
 
-class CalibrateError(Exception):
+class FunctionError(Exception):
     pass
 
 
@@ -54,7 +62,7 @@ def array_block(netlist_text):
         if re.match(r"(?i)\s*\.ends\b", line):
             return block
         block.append(line)
-    raise CalibrateError("the netlist's .subckt pitram_array has no .ends")
+    raise FunctionError("the netlist's .subckt pitram_array has no .ends")
 
 
 def weak_device(netlist_text, device):
@@ -75,14 +83,32 @@ def weak_device(netlist_text, device):
         if gate_net == gate and ends == {drain, "vss"}:
             found.append(words[0])
     if len(found) != 1:
-        raise CalibrateError(f"the extracted array holds {len(found)} nMOS with gate {gate} between {drain} "
+        raise FunctionError(f"the extracted array holds {len(found)} nMOS with gate {gate} between {drain} "
                              "and VSS, where the weak pull-down must be exactly one")
     return found[0]
 
 
-def deck_text(template, header, netlist, levels, path, dvt):
-    """The calibrate deck with signoff's header and netlist, the levels inlined and the shift of the weak
-    device at path below the array instance."""
+def weak_nodes(drawn_array):
+    """The weak cell's storage nodes below the array instance, as (q, qb)."""
+    cell = f"xr{WEAK_ROW}c{WEAK_COLUMN}"
+    if drawn_array:
+        return f"{cell}_q", f"{cell}_qb"
+    return f"{cell}.q", f"{cell}.qb"
+
+
+def deck_text(template, header, netlist, levels, path, dvt, drawn_array=True):
+    """The function deck with signoff's header and netlist, the levels inlined, the shift of the weak
+    device at path below the array instance and the weak cell's storage nodes."""
+    alter = f"alter @n.xdut.xcore.xarray.{path}.nsg13_lv_nmos[delvto] = {dvt:.6g}"
+    template, count = WEAK_ALTER.subn(alter, template)
+    if count != 1:
+        raise FunctionError(f"{DECK.name} must hold exactly one weak-cell alter line")
+    q, qb = weak_nodes(drawn_array)
+    template, count = WEAK_NODE.subn(lambda match: f"xdut.xcore.xarray.{q if match[1] == 'q' else qb}",
+                                     template)
+    if count < 2:
+        raise FunctionError(f"{DECK.name} must name the weak cell's storage nodes")
+
     lines = template.splitlines()
     body = []
     for line in lines[1:]:
@@ -95,12 +121,7 @@ def deck_text(template, header, netlist, levels, path, dvt):
             continue
         else:
             body.append(line)
-    text = "\n".join([lines[0], f".include {header}", f".include {netlist}", levels, *body, ".end", ""])
-    alter = f"alter @n.xdut.xcore.xarray.{path}.nsg13_lv_nmos[delvto] = {dvt:.6g}"
-    text, count = WEAK_ALTER.subn(alter, text)
-    if count != 1:
-        raise CalibrateError(f"{DECK.name} must hold exactly one weak-cell alter line")
-    return text
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", levels, *body, ".end", ""])
 
 
 # RESULTS
@@ -115,7 +136,7 @@ def values(log, names):
     for name in names:
         match = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
         if not match:
-            raise CalibrateError(f"ngspice printed no {name}")
+            raise FunctionError(f"ngspice printed no {name}")
         found[name] = float(match[-1])
     return found
 
@@ -132,6 +153,46 @@ def rail_errors(figures, vdd, vddl, weak_partition):
     return errors
 
 
+def results(log, waveforms, vdd, vddl_drop):
+    """The printed figures of a run, from its ngspice log and its wrdata file of the pins and Q."""
+    names = ["cal_cycles", "read_errors", "errors", "weak_bit"]
+    names += [f"rail{p}_v" for p in range(4)] + [f"vvdd{p}_v" for p in range(4)]
+    names += [f"vvdd{p}_low" for p in range(4)]
+    figures = values(log, names)
+
+    # Every word holds the last calibration pattern before the pins write it.
+    memory = {address: checkerboard_inverse(address) for address in range(16)}
+    timing = access.measure(access.read_waveforms(waveforms), vdd, memory=memory)
+
+    weak_partition = WEAK_ROW // ROWS_PER_PARTITION
+    lines = [f"cal_cycles = {figures['cal_cycles']:g}",
+             f"rail_errors = {rail_errors(figures, vdd, vdd - vddl_drop, weak_partition)}",
+             f"read_errors = {figures['read_errors']:g}",
+             f"errors = {figures['errors']:g}",
+             f"weak_bit = {figures['weak_bit']:g}",
+             f"weak_bit_errors = {int(figures['weak_bit'] != WEAK_BIT_WRITTEN)}"]
+    lines += [f"{name} = {timing[name]:.4f}" for name in ("t_access_ns", "t_access_rise_ns", "t_access_fall_ns")]
+    lines.append(f"bit_errors = {timing['bit_errors']}")
+    for partition in range(4):
+        lines.append(f"vvdd{partition}_mv = {figures[f'vvdd{partition}_v'] * 1e3:.1f}")
+        lines.append(f"vvdd{partition}_low_mv = {figures[f'vvdd{partition}_low'] * 1e3:.1f}")
+    return lines
+
+
+def cost(log, wall, cpu, length_ns):
+    """Wall and CPU seconds of the transient's ngspice process, CPU per simulated ns, and the solver's counts
+    from rusage."""
+    counts = {}
+    for name, label in (("timepoints", "Accepted timepoints"), ("rejected_timepoints", "Rejected timepoints"),
+                        ("iterations", "Transient iterations")):
+        match = re.findall(rf"(?m)^{label} = (\d+)\s*$", log)
+        if not match:
+            raise FunctionError(f"ngspice printed no '{label}'")
+        counts[name] = int(match[-1])
+    lines = [f"run_wall_s = {wall:.0f}", f"run_cpu_s = {cpu:.0f}", f"cpu_s_per_ns = {cpu / length_ns:.3f}"]
+    return lines + [f"{name} = {value}" for name, value in counts.items()]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     # The default weak cell has a lowered threshold on the pull-down of its 1 side, so its read current
@@ -144,6 +205,8 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--vddl-drop", type=float, default=float(os.environ.get("SIGNOFF_VDDL_DROP", "nan")))
+    parser.add_argument("--tight", type=float, default=os.environ.get("SIGNOFF_TIGHT"),
+                        help="1 for the tight reference of make options-compare")
     args = parser.parse_args(argv)
     for name in ("header", "netlist", "dir"):
         if not getattr(args, name):
@@ -160,36 +223,36 @@ def main(argv=None):
         print(f"dvt_mv = {window.middle * 1e3:.1f}")
 
         if not ENGINE.exists():
-            raise CalibrateError(f"{ENGINE.relative_to(ROOT)} is missing: run make first")
+            raise FunctionError(f"{ENGINE.relative_to(ROOT)} is missing: run make first")
         link = folder / "pitram_cal.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(ENGINE)
-        deck = folder / "calibrate.sp"
+        deck = folder / "function.sp"
         netlist_text = Path(args.netlist).read_text()
         drawn = array_block(netlist_text) is not None
-        deck.write_text(deck_text(DECK.read_text(), Path(args.header).resolve(), Path(args.netlist).resolve(),
-                                  levels_text(link.name, drawn), weak_device(netlist_text, args.device),
-                                  window.middle))
+        text = deck_text(DECK.read_text(), Path(args.header).resolve(), Path(args.netlist).resolve(),
+                         levels_text(link.name, drawn), weak_device(netlist_text, args.device), window.middle,
+                         drawn)
+        if args.tight is not None:
+            text, count = TIGHT.subn(f".param tight = {args.tight:g}", text)
+            if count != 1:
+                raise FunctionError("the deck must set tight exactly once")
+        deck.write_text(text)
+        start_wall, start_cpu = time.monotonic(), cpu_time.children_cpu()
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        wall, cpu = time.monotonic() - start_wall, cpu_time.children_cpu() - start_cpu
         log = done.stdout + done.stderr
-        (folder / "calibrate.log").write_text(log)
+        (folder / "function.log").write_text(log)
         if done.returncode != 0 or ngspice_failed(log):
-            raise CalibrateError(f"ngspice failed on {deck}; see calibrate.log")
+            raise FunctionError(f"ngspice failed on {deck}; see function.log")
 
-        names = ["cal_cycles", "errors"] + [f"rail{p}_v" for p in range(4)] + [f"vvdd{p}_v" for p in range(4)]
-        names += [f"vvdd{p}_low" for p in range(4)]
-        figures = values(log, names)
-    except (weak_window.WindowError, CalibrateError, OSError) as error:
-        print(f"calibrate.py: {error}", file=sys.stderr)
+        lines = results(log, folder / "access.txt", args.vdd, args.vddl_drop)
+        lines += cost(log, wall, cpu, cpu_time.simulated_ns(STIMULUS))
+    except (weak_window.WindowError, FunctionError, access.InputError, cpu_time.CpuTimeError, OSError) as error:
+        print(f"function.py: {error}", file=sys.stderr)
         return 1
 
-    weak_partition = WEAK_ROW // ROWS_PER_PARTITION
-    print(f"cal_cycles = {figures['cal_cycles']:g}")
-    print(f"rail_errors = {rail_errors(figures, args.vdd, args.vdd - args.vddl_drop, weak_partition)}")
-    print(f"read_errors = {figures['errors']:g}")
-    for partition in range(4):
-        print(f"vvdd{partition}_mv = {figures[f'vvdd{partition}_v'] * 1e3:.1f}")
-        print(f"vvdd{partition}_low_mv = {figures[f'vvdd{partition}_low'] * 1e3:.1f}")
+    print("\n".join(lines))
     return 0
 
 

@@ -1,35 +1,0 @@
-Whole PITRAM macro with one weak cell: reset, calibration, then 16 reads of the last pattern at 100 MHz
-.include cells/pitram.sp
-.include benches/calibrate_stimulus.inc
-.csparam vhalf = {vdd / 2}
-.include benches/macro_options.inc
-
-* SUPPLIES
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vdd - vddl_drop}
-VBENCH vbench 0 {vdd}
-
-* PIN DRIVERS
-VCLK pin_clk 0 pulse(0 {vdd} 4.975n 50p 50p 4.95n 10n)
-.include benches/pin_buffers.inc
-
-* MACRO
-XDUT clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 cal_done rail0 rail1 rail2 rail3 vdd vddl 0 pitram
-
-* Q LOADS
-.include benches/q_loads.inc
-
-.save v(clk) v(rst_n) v(cal_done) v(rail0) v(rail1) v(rail2) v(rail3) v(expected)
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.xcore.vvdd0) v(xdut.xcore.vvdd1) v(xdut.xcore.vvdd2) v(xdut.xcore.vvdd3)
-
-.control
-* WEAK CELL
-* The calibrate command puts the threshold shift of one pull-down here.
-alter @n.xdut.xcore.xarray.xr6c5.xpdl.nsg13_lv_nmos[delvto] = 0
-tran 50p $&t_stop 0 1n
-write calibrate.raw
-.include benches/macro_checks.inc
-.endc
-.end
