@@ -1,7 +1,11 @@
 Read access of the PITRAM core with every partition on VDDL, Q swinging both ways
 .include cells/pitram_core.sp
 .include benches/read_stimulus.inc
-.option klu method=gear
+* SOLVER OPTIONS
+* The pin buffers hold inner nodes at 0 V, where a Newton step converges only within vntol. At the default
+* 1 uV the solve's round-off there stopped 4 of 20 mismatch samples at ss with "timestep too small", so
+* vntol is 10 uV, as in benches/macro_options.inc. One sample of the 20 still stops at -40 C.
+.option klu method=gear vntol=1e-5
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -20,6 +24,14 @@ XBSELH3 selh3 selh_pin vbench 0 sg13g2_buf_2
 
 * CORE
 .include benches/core_dut.inc
+
+* Q LATCHES AT THE START
+* Every Q starts at 0, so the first read drives all 16 bits high. Left to the operating point, the output
+* latches settled either way, and the first read's rising access was measured on some bits only.
+.ic v(xdut.xdo0.qset)=0 v(xdut.xdo0.qrst)={vdd} v(xdut.xdo1.qset)=0 v(xdut.xdo1.qrst)={vdd} v(xdut.xdo2.qset)=0 v(xdut.xdo2.qrst)={vdd} v(xdut.xdo3.qset)=0 v(xdut.xdo3.qrst)={vdd}
++ v(xdut.xdo4.qset)=0 v(xdut.xdo4.qrst)={vdd} v(xdut.xdo5.qset)=0 v(xdut.xdo5.qrst)={vdd} v(xdut.xdo6.qset)=0 v(xdut.xdo6.qrst)={vdd} v(xdut.xdo7.qset)=0 v(xdut.xdo7.qrst)={vdd}
++ v(xdut.xdo8.qset)=0 v(xdut.xdo8.qrst)={vdd} v(xdut.xdo9.qset)=0 v(xdut.xdo9.qrst)={vdd} v(xdut.xdo10.qset)=0 v(xdut.xdo10.qrst)={vdd} v(xdut.xdo11.qset)=0 v(xdut.xdo11.qrst)={vdd}
++ v(xdut.xdo12.qset)=0 v(xdut.xdo12.qrst)={vdd} v(xdut.xdo13.qset)=0 v(xdut.xdo13.qrst)={vdd} v(xdut.xdo14.qset)=0 v(xdut.xdo14.qrst)={vdd} v(xdut.xdo15.qset)=0 v(xdut.xdo15.qrst)={vdd}
 
 * Q LOADS
 .include benches/q_loads.inc

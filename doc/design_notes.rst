@@ -138,6 +138,18 @@ Whole macro
   engine's first pass flips every cell.
 - **Control-language max.** ``max(done_high)`` failed because the kit's models define a two-argument
   function ``max``, which hides the vector function. The checks use ``vecmax``.
+- **Weak cell never read in its weak state (V4).** When the calibrate and function runs were merged, the
+  weak cell sat at row 6, column 5. Its lowered pull-down threshold flips it on a read only while it holds
+  0, yet both the last calibration pattern of row 6 (0xAAAA) and its address-unique word (0xC3A5) put a 1
+  in bit 5. No read after calibration would have touched its weak state, so the reads would have passed
+  with its partition left on VDDL. The cell moved to column 4, where both words hold 0, and
+  ``benches/make_stimulus.py`` asserts this. The function command prints the cell's stored bit after the
+  last read of its word (weak_cell_kept row).
+- **make failed on a fresh clone.** The default target ran the whole-macro benches without the drawn
+  array, which only ``make test`` built, and without gdstk, which only ``.ci/run`` installed, so every row
+  failed with "there is no file build/layout/pitram_array.gds". ``make`` and ``make test`` now start
+  with ``make setup`` (the packages of ``requirements.txt``, the engine, the drawn array), and ``.ci/run``
+  goes through the same target.
 
 Power row
 ---------
@@ -366,6 +378,23 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   (trap at ss at 127 ns, xmu 0.45 at ss at 590.5 ns, gear 5e-3 at sf) the last steps had grown to 85 to
   154 ps under the 1 ns largest step of the decks. A smaller largest step through the read window is
   the next setting to try, at the cost of more points; it was not run here.
+- **Read stops under mismatch (S7).** Four of the 20 samples of ``make read-mismatch`` at ss and -40 C
+  stopped with "timestep too small" at inner nodes of the bench's pin buffers. Rebuilt by hand, sample 4
+  stopped at 47.60 ns (xbrst.net1) and sample 5 at 27.37 ns (xbclk.net1), each after an accepted step of
+  about 100 ps, and every retried step down to 2.5e-22 s failed to converge. ngspice names the first node
+  in matrix order that misses the convergence test, and the pin buffers' nodes come first in the read
+  deck. They sat at 0 V, where the test allows only vntol, 1 uV by default in that deck. With the pin
+  drivers moved after the core and no other change, samples 4, 5 and 14 ran to the end, so the stop
+  depends on the order of the solve and not on an event in the circuit (round-off against the 1 uV test
+  is inferred, not shown). The read deck now sets vntol to 10 uV, as the whole-macro decks do. Samples 4,
+  5, 15 and 16 then run, but sample 14 stops at 27.90 ns (xbclk.net1), so 39 of the 40 runs at -40 C and
+  125 C give the figures: worst sense margin 952.0 ps at -40 C (sample 8) and 870.1 ps at 125 C (sample
+  9), access at most 3.03 ns, no bit error. A 10 fF wire on every pin-buffer output also let sample 14
+  run through once, but was not run over all samples.
+- **Output latches at the start.** The operating point left the Q latches in either state (all ones at
+  one vntol, all zeros at the other, mixed under mismatch), so the first read's rising access was measured
+  on some bits only. Every Q now starts at 0. The nominal access at ss and -40 C moved from 2.81 ns to
+  2.85 ns for this reason alone.
 - **Floating margin-branch node.** In normal reads GUARD is low, so the node between a margin branch's
   two devices floats whenever its DEXP device is off. Mismatch runs of the read bench at ss stopped with
   "timestep too small" in 5 of 20 samples after the branch grew to 7.5 um. The failing sample ran through

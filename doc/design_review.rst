@@ -189,8 +189,15 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - Four of the 20 fixed-seed samples of ``make read-mismatch`` stopped with "timestep too small" in
        the bench's pin buffers, so the worst sense margin stood on 16 samples.
      - medium
-     - READ_MISMATCH_FIX
-     - ``make read-mismatch`` (recorded): READ_MISMATCH_RESULT
+     - The cause is numerical. ngspice names the first node in matrix order that misses its convergence
+       test, and the pin buffers' inner nodes at 0 V come first in the read deck, where the test allows
+       only vntol (1 uV by default there). With the pin drivers moved after the core and nothing else
+       changed, the stopped samples ran through. The read deck now sets vntol to 10 uV, as the
+       whole-macro decks do, and starts every output latch with Q at 0. Sample 14 at -40 C still stops
+       (27.90 ns, xbclk.net1) and stays a listed miss.
+     - ``make read-mismatch`` (recorded, extracted array): 39 of the 40 runs at ss, worst sense margin
+       952.0 ps at -40 C (19 samples) and 870.1 ps at 125 C (20 samples), access at most 3.03 ns, no bit
+       error.
    * - V1
      - A read assist on VDDL alone makes VDDH the weaker read: at ff, 1.32 V, 125 C a cell rejected to
        VDDH would flip there, and the weak-cell window closes. The underdrive also cuts guard_band at ss

@@ -42,7 +42,7 @@ def main(argv=None):
     for partition in range(4):
         rails.plot(time_ns, vectors[f"v(xdut.xcore.vvdd{partition})"], label=f"VVDD{partition}")
     rails.set_ylabel("V")
-    rails.legend(loc="lower right", ncol=4, fontsize=8)
+    rails.legend(loc="center right", ncol=4, fontsize=8)
     rails.set_title(args.title, fontsize=9)
     done.plot(time_ns, vectors["v(cal_done)"], color="black")
     done.set_ylabel("CAL_DONE")

@@ -46,7 +46,7 @@ only if every cell passes, so a partition with a weak cell runs on VDDH and the 
 | CE, WE | in | access enable and write (1) or read (0), ignored while CAL_DONE is 0 |
 | A[3:0] | in | word address (A[3:2] partition, A[1:0] row) |
 | D[15:0] | in | write data |
-| Q[15:0] | out | read data, held until the next read |
+| Q[15:0] | out | read data, held until the next read (during calibration it shows the engine's own reads) |
 | CAL_DONE | out | 0 during reset and calibration, then 1 |
 | RAIL[3:0] | out | 1 where the partition runs on VDDH |
 | VDD, VDDL, VSS | supply | periphery and VDDH, the low array rail, ground |
@@ -63,6 +63,18 @@ read, a cell that just passes it still splits at least 48 mV, six offset sigmas,
 partition with any failing bit moves to VDDH and gets its last pattern rewritten there. CAL_DONE then
 rises, the engine's clock is gated off until the next reset, and the pins own the array. The engine
 compares a read's word at the second clock edge after it issued the read.
+
+### Hand-off
+
+Calibration takes a number of cycles that depends on how many partitions fail, as the logic bench
+prints it (`logic`, RTL with a behavioural array):
+
+| failing partitions | 0 | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|
+| cycles from the reset release to CAL_DONE | 73 | 78 | 82 | 86 | 90 |
+
+Accesses at the pins before CAL_DONE rises are ignored, and Q keeps the last word that the engine read
+until the first read from the pins. A system must therefore wait for CAL_DONE rather than count cycles.
 
 The margin read does not yet cover a read-stability drift between conditions: a cell calibrated in the
 cold or at 1.32 V can pass and then flip on a read when hot or at 1.08 V (`make crossing`, listed as
@@ -150,21 +162,27 @@ schematic array. The planted fault of the layout (one VVDD strap shorted to VDD)
 ## Building and testing
 
 ```
-make            # builds the engine, runs the whole macro at tt (function, calibrate) and prints the results
-make test       # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+make            # set-up, then the whole macro at tt (about 75 minutes on one core) with its results
+make test       # set-up, pytest, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-`make test` is the test command, and `.ci/run` installs what it needs and calls it. Other make targets:
+Both start with `make setup`, which installs the Python packages of `requirements.txt`, compiles the
+engine for d_cosim, synthesises its gates and draws the array. signoff extracts the drawn array when a
+bench needs it. The tools of the Tools table must be on the machine. `make test` is the test command,
+and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make targets:
 
 | target | what it does |
 |---|---|
+| `setup` | Python packages, the engine and its gates, the drawn array |
 | `layout` | draws the array with its headers into `build/layout/pitram_array.gds` and measures LU.b and the wide-metal spacing on it |
 | `generated` | types out the array netlist and the bench stimuli |
 | `sizing` | gm/ID and FO4 tables, committed under `sizing/` |
+| `plots` | the calibration plot from the raw file of the run that `make` leaves |
 | `cpu-time` | one function run at tt on one thread, with its CPU seconds per simulated ns |
 | `options-compare` | the function bench at tt with the whole-macro options and with gear at reltol 1e-4, side by side |
+| `read-mismatch` | the read bench at ss over 20 fixed-seed mismatch samples |
 | `crossing` | margin read at one supply or temperature against a long read at the other, 20 pairs (about an hour on two cores) |
-| `calibrate-raised` | the calibrate bench with the other weak-cell shift |
+| `calibrate-raised` | the function run at tt with the other weak-cell shift |
 
 ### Run time
 
@@ -220,8 +238,9 @@ not met, and the clean-clone `.ci/run` of commit d9783c3 took 106 minutes instea
 | `rtl/` | the calibration engine, its d_cosim wrapper, its testbench and its synthesis script |
 | `layout/` | the gdstk script that draws the array, the rule measurements and the layout plot |
 | `benches/` | ngspice decks, one per figure, and their generated stimuli |
-| `scripts/` | measurement scripts (access time, SNM, weak-cell window, calibrate and crossing commands, run comparison, CPU time) |
+| `scripts/` | measurement scripts (access time, SNM, weak-cell window, the function and crossing commands, run comparison, CPU time) |
 | `sizing/` | gm/ID and FO4 sweeps and their generated tables |
 | `signoff/` | the locked limits, the macro's configuration, the drawn array's configuration and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest cases for the scripts and generators, their inputs, and the planted faults |
+| `requirements.txt` | the Python packages that the scripts and tests import |
