@@ -39,7 +39,10 @@ if tight ne 0
   option method=gear trtol=7 reltol=1e-4 abstol=1e-12 vntol=1e-6
   set num_threads=2
 end
-tran 50p $&t_stop 0 1n
+* LARGEST STEP
+* With a 1 ns largest step the run at ff stopped with "timestep too small" at 964.975 ns, the clock edge of
+* the first write from the pins, right after steps of 819 and 327 ps through the quiet end of a cycle.
+tran 50p $&t_stop 0 0.25n
 rusage all
 write function.raw
 .include benches/macro_checks.inc
