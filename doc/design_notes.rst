@@ -401,6 +401,18 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   with 1 Gohm from each middle node to VSS, and a weak pull-up (0.15/0.50 um) gated by GUARD now holds the
   node at VDD in normal reads.
 
+- **One whole-macro run a corner (S5).** The function and calibrate benches were merged into one run a
+  corner of 1,285 ns. In the clean-clone ``.ci/run`` of commit af311d4 (1 ns largest step) the runs at
+  tt, ss, sf and fs passed in 3,546 to 4,076 s of wall time, 2.76 to 3.17 s of CPU a simulated ns, about
+  37 rejected points for every 100 accepted. The run at ff stopped with "timestep too small, cause
+  unrecorded" at 964.975 ns, the clock edge of the first write from the pins after the 16 reads, once the
+  step had grown to 819 ps and then 327 ps through the quiet end of the cycle. The old calibrate bench
+  ended exactly at 965 ns and never crossed that edge. The deck now takes a 0.25 ns largest step, and
+  the clean-clone ``.ci/run`` of commit 9be5071 ran all five corners (3,742 to 4,242 s of CPU, about 6 %
+  more than at 1 ns) in 4,736 s. Why the stop happens at that edge was not found, and a run at ff with
+  reltol 1e-3 and the 1 ns step, started as a fallback, was stopped unfinished once the 0.25 ns run
+  had passed.
+
 Crossing runs
 -------------
 

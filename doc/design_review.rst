@@ -176,8 +176,10 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        last pattern, 16 writes and 16 reads. The calibration rows read its figures, and the calibrate
        bench is gone. Each run prints its own wall and CPU seconds, CPU per simulated ns and solver
        counts, and signoff runs one job a core.
-     - ``function`` at every corner (function_tt, function and the three calibration rows); per-corner
-       cost in the README from the clean-clone ``.ci/run``; run-time in ``signoff/pending``.
+     - ``function`` at every corner (function_tt, function and the three calibration rows): in the
+       clean-clone ``.ci/run`` of commit 9be5071, 78 cycles, no rail, read or word error and the weak
+       cell's bit kept at all five corners, 4,736 s for the whole run. Per-corner cost in the README;
+       run-time in ``signoff/pending``.
    * - S6
      - A cell calibrated in the cold or at 1.32 V passes the margin read and flips on a normal read when
        hot or at 1.08 V. 10 of the 20 crossing pairs are open, the worst by +139.8 mV (ff, -40 to 125 C).
@@ -219,7 +221,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - Taken as stated: the merge cuts whole-macro CPU and gives each of the five runs its own core, so
        the model and the flow fit beside them. The cost of one run (device count, simulated length) is
        the next lever.
-     - Run cost in the README from the clean-clone ``.ci/run``.
+     - Run cost in the README from the clean-clone ``.ci/run`` of commit 9be5071 (five runs of 3,911 to
+       4,407 s side by side, 20,267 s of CPU).
    * - V4
      - The weak cell at row 6, column 5 flips only while it holds 0, yet both the last calibration
        pattern (0xAAAA) and row 6's address-unique word (0xC3A5) put a 1 there, so no read after

@@ -83,22 +83,28 @@ crossing-window in `signoff/pending`).
 ## Results
 
 Figures come from ngspice 45 with the kit's PSP models. The bitcell, column and control benches simulate
-schematics (with the kit's junction areas and estimated wire loads). The read, standby, power, function and
-calibrate benches simulate the drawn array's capacitance-only extraction with the periphery as schematic,
-and are marked "extracted array" below. The run that made each figure is named beside it, as
-`signoff sim signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit d9783c3
-(6,371 s on 8 cores, with two crossing runs beside it for its first half hour). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design
-off. That run ended SIGNOFF OPEN for the macro, with every failing row in `signoff/pending`, and SIGNOFF PASS for the drawn
-array alone. What is not met is listed in `signoff/pending`.
+schematics (with the kit's junction areas and estimated wire loads). The read, standby, power and function
+benches simulate the drawn array's capacitance-only extraction with the periphery as schematic, and are
+marked "extracted array" below. The run that made each figure is named beside it, as `signoff sim
+signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 9be5071
+(4,736 s on 8 cores, with a solver probe at ff beside it for its first 72 minutes). Only `signoff run`, whose last line reads SIGNOFF PASS,
+signs a design off. That run ended SIGNOFF OPEN for the macro, with every failing row in `signoff/pending`, and
+SIGNOFF PASS for the drawn array alone.
+
+The function bench is one whole-macro run a corner. It finds the corner's weak-cell window, plants the
+window's middle in the cell at row 6, column 4, and runs reset, calibration, 16 reads of the last
+calibration pattern, 16 writes of address-unique words and 16 reads.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
 | words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
+| calibration length (function.cal_cycles) | at most 80 | 78 | 78 at all five | `function` (extracted array) |
+| partitions on the wrong rail (function.rail_errors) | 0 | 0 (VVDD1 at 1199.9 mV, the others at 1000.0 mV) | 0 at all five | `function` (extracted array) |
+| words wrong right after calibration (function.read_errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
+| weak cell's bit after the last read of its word differs from the written 0 (function.weak_bit_errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
+| weak-cell window, middle shift of the pull-down threshold (function.dvt_mv) | | -423.4 to -397.7 mV, -410.5 mV | 17.2 mV wide at ff (-273.4 to -256.2 mV) | `function` (schematic bitcell) |
 | read access in the function bench, clock to Q (function.t_access_ns) | | 1.78 ns | 2.77 ns (ss); 1.40 ns at ff | `function` (extracted array) |
-| calibration length (calibrate.cal_cycles) | at most 80 | 78 | 78 at all five | `calibrate` (extracted array) |
-| partitions on the wrong rail (calibrate.rail_errors) | 0 | 0 (VVDD1 at 1200 mV, the others at 1000 mV) | 0 at all five | `calibrate` (extracted array) |
-| words wrong after calibration (calibrate.read_errors) | 0 | 0 | 0 at all five | `calibrate` (extracted array) |
-| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.91 ns (ss, 125 C); 2.81 ns at -40 C | `read --corner ss` (extracted array) |
+| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.92 ns (ss, 125 C); 2.85 ns at -40 C | `read --corner ss` (extracted array) |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` |
@@ -110,10 +116,10 @@ array alone. What is not met is listed in `signoff/pending`.
 | margin-read split (delay.split_guard_mv) | goal above the margin offset | 982.4 mV | 642.8 mV (sf) | `delay` |
 | designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` |
 | sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` |
-| margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (tt in CI; the other four corners as `signoff sim`) |
-| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1025.9 ps (ss, -40 C), 924.6 ps at 125 C (`signoff sim`); 956.4 ps worst of 16 mismatch samples (four stopped, see `doc/design_notes.rst`) | `make read-mismatch` (extracted array) |
+| margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (tt in CI; the other four corners as `signoff sim` on commit d9783c3, the same circuit) |
+| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1034.7 ps (ss, -40 C, nominal); 870.1 ps worst of 39 mismatch runs (ss, 125 C, sample 9) | `read --corner ss`; `signoff sim signoff/pitram.toml read --corner ss --samples 20 --at temp=-40,125`, as `make read-mismatch` (extracted array, sample 14 at -40 C stopped, see `doc/design_notes.rst`) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` |
-| drawn array alone: standby, rail error (array_standby) | at most 2 uA, 10 mV | 0.0058 uA, 0.011 mV | 1.30 uA (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
+| drawn array alone: standby, rail error (array_standby, array_rails) | at most 2 uA, 10 mV | 0.0058 uA, 0.0001 mV | 1.30 uA, 0.011 mV (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
 
 The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share of power and standby current comes
@@ -130,11 +136,13 @@ margin reads, the power row is met (fourth attempt, `doc/design_notes.rst`). The
 conditions is open (crossing-window in `signoff/pending`), and so are the parts that come next: the
 margin model, the engine's flow, the cell-ratio and logic faults, and the datasheet.
 
-![Partition rails and CAL_DONE in the calibrate bench at tt](doc/calibration.png)
+![Partition rails and CAL_DONE in the function bench at tt](doc/calibration.png)
 
-The plot is made by `doc/plot_calibration.py` from the raw file of the calibrate run at tt (schematic,
-before the array was drawn). The weak cell sits in row 6, so partition 1 fails its margin reads and moves
-to VDDH at about 330 ns, while the other three stay on VDDL. CAL_DONE rises after 78 cycles.
+The plot is made by `make plots` (`doc/plot_calibration.py`) from the raw file of `make` on a clean clone
+of commit 8b48188 (function bench at tt, extracted array, the 1 ns largest step, whose figures at tt match
+the run in the table). The weak cell sits in row 6, so partition 1 fails its margin reads and moves to
+VDDH at about 405 ns, while the other three stay on VDDL. CAL_DONE rises after 78 cycles, and the pins
+then read, write and read the array.
 
 ## Drawn array
 
@@ -154,7 +162,7 @@ headers).
 | LU.b, N+ active to a substrate tie | 2.10 um (rule 20 um) | `make layout` (`layout/rules.py`) |
 | wide-metal spacing | Metal1 0.490 um (rule 0.22), Metal3 and Metal4 0.300 um (rule 0.24) | same |
 
-The read, standby, power, function and calibrate benches simulate this extraction in place of the
+The read, standby, power and function benches simulate this extraction in place of the
 schematic array. The planted fault of the layout (one VVDD strap shorted to VDD) is caught by LVS.
 
 ![Drawn array with its four header pairs](doc/layout.png)
@@ -186,10 +194,31 @@ and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make
 
 ### Run time
 
-A whole-macro run costs about 3.5 s of CPU a simulated ns at tt on one thread, so each function or
-calibrate run takes about an hour of CPU and the ten of them set the CI run time. Nearly all of it is
-device load of the kit's PSP model (92 %), so the cost follows the Newton iterations. We found two causes
-of the rejected time points and the numerical stops:
+The function bench is the costly unit, one whole-macro transient of 1,285 ns a corner on one ngspice
+thread, and signoff runs one job a core, so the five runs start together and the rest of CI fits beside
+them. The function command prints its own wall and CPU seconds, the CPU per simulated ns and ngspice's
+counts from `rusage all`. From the clean-clone `.ci/run` of commit 9be5071 (8 cores):
+
+| corner | wall | CPU | CPU a simulated ns | accepted / rejected points | Newton iterations |
+|---|---|---|---|---|---|
+| tt | 4,314 s | 4,155 s | 3.23 s | 30,406 / 10,586 | 155,398 |
+| ss | 4,407 s | 4,242 s | 3.30 s | 30,191 / 10,926 | 159,646 |
+| ff | 4,183 s | 4,004 s | 3.12 s | 30,605 / 10,200 | 150,717 |
+| sf | 4,301 s | 4,124 s | 3.21 s | 29,851 / 10,269 | 155,108 |
+| fs | 3,911 s | 3,742 s | 2.91 s | 27,568 / 9,422 | 141,403 |
+
+The five runs took 20,267 s of CPU. The whole `.ci/run` took 4,736 s and 24,973 s of CPU, set by the ss
+run and the planted faults that signoff runs after the rows (281 s). A solver probe
+at ff (a sixth whole-macro run) shared the machine for the first 72 minutes, which is most likely why the
+wall times exceed the CPU times by about 4 %.
+
+The earlier clean-clone `.ci/run` of commit af311d4 ran the same bench with a 1 ns largest step. It took
+4,463 s and 22,794 s of CPU, the function runs 3,546 s (fs) to 4,076 s (ss) of wall time at 2.76 to
+3.17 s of CPU a simulated ns, and the run at ff stopped with "timestep too small" at 964.975 ns, the
+clock edge of the first write from the pins. The 0.25 ns largest step cost about 6 % more CPU. The bar
+of 1.5 s a simulated ns is not met (run-time in `signoff/pending`). Nearly all of the time is device
+load of the kit's PSP model (92 %), so the cost follows the Newton iterations. We found two causes of
+the rejected time points and the numerical stops:
 
 - The engine's d_cosim model and its bridges make ngspice cut trtol to 1 for the whole circuit, so the
   trtol of the option line never applied. Raising it back (the control variable xtrtol) removes most
@@ -199,10 +228,11 @@ of the rejected time points and the numerical stops:
   starts the cells from a set state.
 
 Trapezoidal integration at reltol 5e-3 needed about 40 % fewer iterations, but stopped the calibrate
-bench at ss. Damped trapezoidal integration (xmu 0.45) ran the calibrate deck at ss 1.7 times faster
-past that point and stopped at 590.5 ns, and gear at reltol 5e-3 stopped the calibrate bench at sf at
-569.3 ns. The whole-macro decks therefore share gear at reltol 2e-3 in `benches/macro_options.inc`. The
-measurements are in `doc/design_notes.rst`.
+bench (now part of the function bench) at ss. Damped trapezoidal integration (xmu 0.45) ran that deck at
+ss 1.7 times faster past that point and stopped at 590.5 ns, and gear at reltol 5e-3 stopped it at sf at
+569.3 ns. The whole-macro deck therefore stays at gear and reltol 2e-3 in `benches/macro_options.inc`.
+The measurements are in `doc/design_notes.rst`. The next lever is the cost of one run, its device count
+(the kit flops of pitram_ctrl are 832 of about 4,200 devices) and its simulated length.
 
 `make -j 2 options-compare` holds the function bench at tt at these options against gear at reltol 1e-4
 (extracted array, the circuit before the skew margin branch of S4 and the STRESS flop; not rerun on them):
@@ -215,8 +245,8 @@ measurements are in `doc/design_notes.rst`.
 | access in the function bench | 2.053 ns | 2.030 ns | +1.13 % |
 
 `make cpu-time` gave 4,463 s of CPU for the 1,125 ns of that run, 3.97 s a simulated ns, with seven other
-simulations on the machine, against the bar of 1.5 s (same circuit as the comparison above). The bar is
-not met, and the clean-clone `.ci/run` of commit d9783c3 took 106 minutes instead of 60.
+simulations on the machine (same circuit as the comparison above). Neither target was run on the merged
+function bench.
 
 ## Tools
 
