@@ -138,8 +138,8 @@ Whole macro
   engine's first pass flips every cell.
 - **Control-language max.** ``max(done_high)`` failed because the kit's models define a two-argument
   function ``max``, which hides the vector function. The checks use ``vecmax``.
-- **Weak cell never read in its weak state (V4).** When the calibrate and function runs were merged, the
-  weak cell sat at row 6, column 5. Its lowered pull-down threshold flips it on a read only while it holds
+- **Weak cell never read in its weak state (V4).** In the plan that merged the calibrate and function runs,
+  the weak cell sat at row 6, column 5. Its lowered pull-down threshold flips it on a read only while it holds
   0, yet both the last calibration pattern of row 6 (0xAAAA) and its address-unique word (0xC3A5) put a 1
   in bit 5. No read after calibration would have touched its weak state, so the reads would have passed
   with its partition left on VDDL. The cell moved to column 4, where both words hold 0, and
@@ -400,7 +400,6 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   "timestep too small" in 5 of 20 samples after the branch grew to 7.5 um. The failing sample ran through
   with 1 Gohm from each middle node to VSS, and a weak pull-up (0.15/0.50 um) gated by GUARD now holds the
   node at VDD in normal reads.
-
 - **One whole-macro run a corner (S5).** The function and calibrate benches were merged into one run a
   corner of 1,285 ns. In the clean-clone ``.ci/run`` of commit af311d4 (1 ns largest step) the runs at
   tt, ss, sf and fs passed in 3,546 to 4,076 s of wall time, 2.76 to 3.17 s of CPU a simulated ns, about

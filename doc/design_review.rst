@@ -197,7 +197,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        changed, the stopped samples ran through. The read deck now sets vntol to 10 uV, as the
        whole-macro decks do, and starts every output latch with Q at 0. Sample 14 at -40 C still stops
        (27.90 ns, xbclk.net1) and stays a listed miss.
-     - ``make read-mismatch`` (recorded, extracted array): 39 of the 40 runs at ss, worst sense margin
+     - The read bench at ss over 20 fixed-seed samples at -40 C and 125 C (``signoff sim`` with the samples
+       of ``make read-mismatch``, extracted array): 39 of the 40 runs, worst sense margin
        952.0 ps at -40 C (19 samples) and 870.1 ps at 125 C (20 samples), access at most 3.03 ns, no bit
        error.
    * - V1
