@@ -10,8 +10,10 @@ GATES := build/rtl/pitram_cal_gates.sp
 RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
 PACKAGES := build/python-packages.stamp
 GDS := build/layout/pitram_array.gds
+FLOW_NETLIST := build/flow/pitram_cal_routed.sp
+FLOW_SOURCES := rtl/pitram_cal.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh) flow/routed_netlist.py
 
-.PHONY: all setup engine layout generated sizing test pytest signoff calibrate-raised cpu-time options-compare read-mismatch crossing plots clean
+.PHONY: all setup engine flow layout generated sizing test pytest signoff calibrate-raised cpu-time options-compare read-mismatch crossing access-temperature plots datasheet model-runs rail-levels clean
 
 # WHOLE MACRO AT TYPICAL
 all: setup
@@ -20,9 +22,9 @@ all: setup
 	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/typical
 
 # SET-UP
-# The Python packages, the engine for d_cosim and its gates, and the drawn array. signoff extracts the
-# array when a bench needs it.
-setup: $(PACKAGES) engine $(GDS)
+# The Python packages, the engine for d_cosim and its gates, the routed engine and the drawn array.
+# signoff extracts the array when a bench needs it.
+setup: $(PACKAGES) engine flow $(GDS)
 
 $(PACKAGES): requirements.txt
 	mkdir -p $(dir $@)
@@ -30,8 +32,8 @@ $(PACKAGES): requirements.txt
 	touch $@
 
 # ENGINE
-# The behavioural engine runs under d_cosim in the whole-macro benches; its synthesised gates stand in
-# the power and standby benches.
+# The behavioural engine runs under d_cosim in the whole-macro benches. The routed engine, with its wire
+# load, stands in the power and standby benches, and the flow bench reads its reports.
 engine: $(ENGINE) $(GATES)
 
 $(ENGINE): $(RTL)
@@ -41,6 +43,13 @@ $(ENGINE): $(RTL)
 $(GATES): rtl/pitram_cal.sv rtl/synth_engine.tcl
 	mkdir -p $(dir $@)
 	yosys -q -l build/rtl/synth_engine.log -c rtl/synth_engine.tcl
+
+# ENGINE FLOW
+# The engine through ORFS on ihp-sg13g2, about a minute and a half on two cores.
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(FLOW_SOURCES) $(GATES)
+	bash flow/run.sh
 
 # DRAWN ARRAY
 layout: $(PACKAGES)
@@ -81,10 +90,35 @@ calibrate-raised: setup
 	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/calibrate-raised \
 		-D function_args="--device XPDL --sign +"
 
-# The calibration plot, from the raw file of the function run at tt that make writes.
+# PLOTS AND DATASHEET
+# The calibration plot comes from the raw file of the function run at tt that make writes, the access
+# plot from make access-temperature, and the model plots and the datasheet's table of rows from the last
+# make test (build/signoff/pitram).
+MODEL_CORNERS := tt ss ff sf fs
+MODEL_RUNS := $(addprefix build/signoff/pitram/spec/model/,$(MODEL_CORNERS))
+RUN_NAME ?= make test
+
 plots: $(PACKAGES)
 	$(PYTHON) doc/plot_calibration.py build/typical/spec/function/tt/function.raw \
 		--title "function bench at tt, extracted array"
+	$(PYTHON) doc/plot_access.py $(addprefix build/recorded/access-temperature/,$(ACCESS_CORNERS)) \
+		--title "read bench, extracted array, VDD of each corner, partition on VDDL (make access-temperature)"
+	$(PYTHON) doc/plot_model.py $(MODEL_RUNS) --corner tt --name "$(RUN_NAME)"
+
+datasheet: $(PACKAGES)
+	$(PYTHON) doc/datasheet_rows.py build/signoff/pitram/spec/values.csv --update doc/datasheet.md \
+		--run "$(RUN_NAME)"
+
+# MARGIN MODEL
+# The model bench at the five corners one after the other, about 2.6 minutes of CPU each, and the rail
+# levels of a 64 x 64 array in 16 partitions chosen from the fs run by dynamic programming.
+model-runs: setup
+	for corner in $(MODEL_CORNERS); do \
+		$(SIGNOFF) sim signoff/pitram.toml model --corner $$corner --out build/recorded/model/$$corner || exit 1; \
+	done
+
+rail-levels: $(PACKAGES)
+	$(PYTHON) model/rail_levels.py build/recorded/model/fs/spec/model/fs/model.json --levels 3 --target 0.999
 
 # The bar is 1.5 s of CPU per simulated ns for a whole-macro run at tt on one thread. The run is the chosen
 # side of options-compare.
@@ -115,6 +149,17 @@ build/recorded/options/tight.log: setup
 	mkdir -p $(dir $@)
 	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --at tight=1 --out build/recorded/options/tight > $@.tmp 2>&1
 	mv $@.tmp $@
+
+# The read bench at five temperatures for each of three corners, for the datasheet's access plot. About
+# seven minutes a corner on three cores.
+ACCESS_CORNERS ?= ss tt ff
+
+access-temperature: setup
+	mkdir -p build/recorded/access-temperature
+	for corner in $(ACCESS_CORNERS); do \
+		$(SIGNOFF) sim signoff/pitram.toml read --corner $$corner --at temp=-40,0,27,85,125 -j 3 \
+			--out build/recorded/access-temperature/$$corner > build/recorded/access-temperature/$$corner.log || exit 1; \
+	done
 
 # A cell that passes the margin read at one condition must not flip on a long read at another. One
 # signoff run a condition, two at a time, then the table of escape windows. About an hour on two cores.

@@ -1,11 +1,11 @@
-* CALIBRATION ENGINE AFTER CAL_DONE (estimate)
-* The engine as synthesised gates (build/rtl/pitram_cal_gates.sp, made by rtl/synth_engine.tcl from
-* rtl/pitram_cal.sv), on its own supply VENG so that its share is printed apart. It has no wire load:
-* it is not placed or routed, so its figures are estimates. The engine starts as after a calibration:
-* its reset released and synchronised, CAL_DONE's flop set, which holds its clock gate shut. It then
-* sees CLK at its clock gate and the data outputs at its comparators, as in the macro. The bench's own
-* RST_N pulse only sets the core's control going, so the engine's reset is held released.
-.include build/rtl/pitram_cal_gates.sp
+* CALIBRATION ENGINE AFTER CAL_DONE
+* The routed engine (build/flow/pitram_cal_routed.sp, made by flow/run.sh from rtl/pitram_cal.sv), with
+* its extracted wire capacitance, on its own supply VENG so that its share is printed apart. The engine
+* starts as after a calibration: its reset released and synchronised, CAL_DONE's flop set, which holds
+* its clock gate shut. It then sees CLK at its clock gate and the data outputs at its comparators, as in
+* the macro. The bench's own RST_N pulse only sets the core's control going, so the engine's reset is
+* held released.
+.include build/flow/pitram_cal_routed.sp
 VENG veng 0 {vdd}
 XENG clk veng q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + eng_act eng_ce eng_we eng_a0 eng_a1 eng_a2 eng_a3 eng_all eng_d0 eng_d1 eng_d2 eng_d3 eng_d4 eng_d5

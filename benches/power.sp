@@ -45,7 +45,7 @@ meas tran i_vdd avg i(VDD) from=20n to=220n
 meas tran i_vddl avg i(VDDL) from=20n to=220n
 meas tran i_veng avg i(VENG) from=20n to=220n
 meas tran eng_done_v find v(eng_done) at=220n
-* The engine's share is an estimate (gates without wire load), and it is in p_mw.
+* The routed engine's share is in p_mw.
 let p_core_mw = -1000 * (i_vdd * vsupply + i_vddl * vlow)
 let p_engine_mw = -1000 * i_veng * vsupply
 let p_mw = p_core_mw + p_engine_mw

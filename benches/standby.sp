@@ -40,7 +40,7 @@ meas tran i_vdd avg i(VDD) from=100n to=120n
 meas tran i_vddl avg i(VDDL) from=100n to=120n
 meas tran i_veng avg i(VENG) from=100n to=120n
 meas tran eng_done_v find v(eng_done) at=120n
-* The engine's share is an estimate (gates without wire load), and it is in i_standby_ua.
+* The routed engine's share is in i_standby_ua.
 let i_core_ua = 1e6 * (abs(i_vdd) + abs(i_vddl))
 let i_engine_ua = 1e6 * abs(i_veng)
 let i_standby_ua = i_core_ua + i_engine_ua

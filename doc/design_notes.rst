@@ -460,6 +460,32 @@ for the others.
   cell was counted as failing. The deck now runs to 12 ns and reports an error when Q ends between
   10 % and 90 % of VDD. With it the ss temperature pairs are +125.8 and -126.6 mV.
 
+Margin model
+------------
+
+- **Held-out error read as a missing prefix.** signoff took the first held-out error at tt (0.27 mV) for
+  a figure printed without its unit prefix and left the row unmeasured. The model bench lists
+  read_snm_err_mv in ``as_printed``.
+- **Header leakage that did not balance.** With ngspice's default solver the header's VDD and VDDL
+  currents missed its ground current by up to 12 nA at 27 C, against about 0.6 nA of leakage. The header
+  deck uses KLU, which balances them to about 1e-15 A, and every leakage point is checked to 0.1 %.
+- **Storage node off the rail.** At the default tolerance the held node of a cell ended up to 1 mV off the
+  rail, which moved its leakage by about 2 %. The leakage points run at reltol 1e-6 after the butterflies.
+- **One draw a seed.** Seed 7 at tt, run alone at 0.88 and 1.25 V at 27 and 125 C, gave the loop's read
+  SNM, hold SNM and leakages bit for bit, and the 0.88 V read SNM of every seed matches sample k of the
+  ``snm_read`` bench within 0.06 mV at each corner (0.005 mV with the bench's 1 mV step). The model runs at
+  a 2 mV step (about 155 s of CPU a corner against 215 s at 1 mV).
+- **Cell-ratio slip inside the read SNM floor.** With the pull-down at the access width (0.30 um, cell
+  ratio 1) read SNM falls from 94.5 to 66.9 mV at fs and from 97.5 to 71.3 mV at ff (mean - 3 sigma of
+  40 samples, schematic), still above the specification's 60 mV. The project rows read_snm_target and
+  model_read_snm_target hold it at 70 mV, and the planted fault fails both at fs (66.9 mV on the
+  transistors, 67.2 mV from the model).
+- **Rail levels at the bottom of the grid.** ``make rail-levels`` on the fs model (125 C) chooses 0.75,
+  0.76 and 0.77 V for a 64 x 64 array in 16 partitions at an array yield of 0.999 (8.26 uA of cell
+  standby against 8.31 uA for uniform levels), because our cell passes the 60 mV and 150 mV floors at
+  the lowest fitted rail. With the cell-ratio slip no rail up to 1.35 V reaches 0.999, and at 0.9 the
+  programme chooses 0.78, 0.84 and 0.96 V (6.75 uA against 6.82 uA uniform and 7.36 uA single).
+
 Drawn array
 -----------
 
@@ -492,3 +518,9 @@ Calibration engine
   which the operating point left low, so CAL_DONE fell, the clock gate opened and the engine began a
   calibration (eng_done_v = 0 in the standby run at ff and 125 C). The synchroniser's two flops are now
   set too and the engine's RST_N is held released; eng_done_v reads 1.32 V.
+- **Input buffers on Q in the routed engine.** The first flow run buffered every port, as the stock flow
+  does. With Q toggling every cycle after CAL_DONE (back-to-back reads of 5555 and aaaa, tt, 1.2 V, our
+  own ngspice run of the engine alone) the routed engine drew 23.6 uA against 6.95 uA for the unplaced
+  gates, and 8.8 uA with the 16 Q input buffers shorted. Q comes from pitram_ctrl's buffered output
+  latches, so the flow now buffers the outputs only (``BUFFER_PORTS_ARGS = -outputs``). Setup and hold
+  slack stay positive at both corners (2.64 ns and 0.077 ns worst).

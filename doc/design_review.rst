@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, and a second reading of the plan against the specification
 added three cases (C1 to C3). A review of the first landed macro added S1 to S3, and the search for the third power attempt's failure added S4.
 A review of the drawn and cornered macro added S5 to S7, and a reading of the plan changed for S5 and S6
-added V1 to V5. Each finding is kept below
+added V1 to V5. The planted faults of the cell and the engine and the engine's flow added F1 to F3. Each finding is kept below
 with its severity, what was done and the test or run that covers it. "Pending" means the covering run exists in CI but the row is not met yet, and "later"
 means the covering part is not built yet and stands in ``signoff/pending``.
 
@@ -49,13 +49,20 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - About 4,100 PSP devices make each whole-macro run 14 to 28 minutes.
      - high
      - KLU, a 1 ns largest step, looser tolerances and ``.save`` in the whole-macro decks, bench drivers
-       and loads cut to one buffer and one inverter. The measured times are in the README.
-     - ``make cpu-time``; the CI run time.
+       and loads cut to one buffer and one inverter. The measured times are in the README. The model
+       command runs one ngspice process a seed over its whole grid of 24 points, about 155 s of CPU a
+       corner.
+     - ``make cpu-time``; the CI run time; the model's own cpu_s figure.
    * - R6
      - The model's held-out comparison carries sampling noise of about 4.5 mV.
      - medium
-     - Held-out point on the fit's own seeds, inside the grid.
-     - Later (the model).
+     - The held-out rail of 0.88 V (VDD 1.08 V) lies inside a grid of 0.75 to 1.35 V, is simulated on the
+       fit's own 40 seeds in the same ngspice process, and is refused by the fit. The model's predicted
+       mean - 3 sigma of read SNM at 0.88 V has its own project row (model_read_snm_target, 70 mV), which
+       the cell-ratio fault moves (F1).
+     - ``model`` at every corner (model_read_snm row): 0.18 to 1.19 mV, worst at ss, in ``signoff sim
+       signoff/pitram.toml model --corner C`` at each corner (schematic bitcell and header);
+       ``tests/test_model.py`` (the fit refuses the held-out point).
    * - R7
      - A swapped header passes every row behind a correct RAIL.
      - medium
@@ -115,9 +122,9 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - The engine stays clocked after CAL_DONE and is left out of the power and standby budgets.
      - medium
      - The engine gates its own clock off at CAL_DONE and reset reopens it. The power and standby benches
-       carry the engine's synthesised gates (Yosys, kit cells, no wire load) on their own supply, with
-       CAL_DONE set, and add their share to p_mw and i_standby_ua as an estimate. The routed engine's
-       wire load comes with the flow and stands in ``signoff/pending``.
+       carry the routed engine (``make flow``, kit cells with one extracted capacitor a net) on their own
+       supply, with CAL_DONE set, and add its share to p_mw and i_standby_ua. The flow does not buffer
+       Q into the engine, since the 16 input buffers would switch on every read.
      - ``logic`` bench (no gated edge for 20 cycles after CAL_DONE); ``power`` (p_engine_mw) and
        ``standby`` (i_engine_ua).
    * - S1
@@ -240,3 +247,29 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - Later: each sample's margin-read limit bisected as a threshold shift, with the mean and sigma
        giving the false-reject probability at every corner.
      - Later (crossing-window).
+   * - F1
+     - A pull-down sized at the access width (cell ratio 1 instead of 1.67) still meets the
+       specification's read SNM row: 66.9 mV at fs and 71.3 mV at ff against 60 mV (``snm_read``, 40
+       samples, on a copy), so no locked row catches the slip.
+     - medium
+     - Project rows hold read SNM 10 mV above the floor, the model's agreement allowance, on the
+       transistors (read_snm_target) and on the model's prediction (model_read_snm_target). The planted
+       fault ``tests/faults/cell_ratio.patch`` gives 66.9 mV and 67.2 mV at fs, below both.
+     - Faults cell_ratio_snm and cell_ratio_model in CI.
+   * - F2
+     - An engine that takes a failing read's partition from the row bits of the address sets another
+       partition's rail and keeps the failing one on VDDL.
+     - high
+     - The logic bench checks RAIL and every word against its behavioural array with 0 to 4 failing
+       partitions. The planted fault ``tests/faults/engine_partition_bits.patch`` fails 22 of its 77
+       checks (Icarus, on a copy).
+     - Fault on the logic_bench row in CI.
+   * - F3
+     - The stock flow repairs timing at one corner, so an engine clean at one Liberty corner can miss
+       setup at the slow one or hold at the fast one.
+     - medium
+     - ``flow/config.mk`` gives the flow the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+       together with a 0.1 ns hold margin, and the SDC derates by 5 %. The flow bench prints the worst
+       slack of both corners, written by the flow after the final extraction.
+     - ``flow`` (flow_setup, flow_hold, flow_violations): 2.64 ns setup (slow), 0.077 ns hold (fast),
+       no DRC marker, in ``make flow``.

@@ -5,6 +5,8 @@ PITRAM is a 16-word by 16-bit single-port SRAM macro on IHP SG13G2 (sg13_lv devi
 break-before-make pMOS header pair connects that rail to VDDH (= VDD) or to VDDL (= VDD - 0.2 V). After
 reset a calibration engine tests every partition on VDDL with guard-banded margin reads and keeps it there
 only if every cell passes, so a partition with a weak cell runs on VDDH and the rest save power on VDDL.
+The integrator's view (pins, timing, hand-off, every row with its figures, the margin model, area) is
+`doc/datasheet.md`.
 
 ```
                  CLK RST_N CE WE A[3:0] D[15:0]
@@ -108,8 +110,8 @@ calibration pattern, 16 writes of address-unique words and 16 reads.
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` |
-| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 13.9 uA, engine estimate included | `standby --corner ff` (extracted array) |
-| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.328 mW, engine estimate included | | `power --corner tt` (extracted array) |
+| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 15.8 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array, routed engine) |
+| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.328 mW, of which 2.8 uW the routed engine | | `power --corner tt` (extracted array, routed engine) |
 | normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 871.3 mV | 492.6 mV (ss) | `delay` |
 | guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.887 | 0.738 (ss) | `delay` |
 | extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` |
@@ -119,11 +121,14 @@ calibration pattern, 16 writes of address-unique words and 16 reads.
 | margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (tt in CI; the other four corners as `signoff sim` on commit d9783c3, the same circuit) |
 | latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1034.7 ps (ss, -40 C, nominal); 870.1 ps worst of 39 mismatch runs (ss, 125 C, sample 9) | `read --corner ss`; `signoff sim signoff/pitram.toml read --corner ss --samples 20 --at temp=-40,125`, as `make read-mismatch` (extracted array, sample 14 at -40 C stopped, see `doc/design_notes.rst`) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` |
+| margin model against the transistors, mean read SNM at the held-out 0.88 V (model.read_snm_err_mv) | at most 10 mV | 0.27 mV | 1.19 mV (ss) | `model` (model fitted to schematic sweeps) |
+| model's read SNM at 0.88 V, mean - 3 sigma (model.read_snm_3sigma_mv) | project row, at least 70 mV | 145.4 mV | 94.8 mV (fs) | `model` |
+| routed engine: setup slack, hold slack, DRC markers (flow) | at least 0, at least 0, 0 | | 2.64 ns (slow), 0.077 ns (fast), 0 | `flow` on `make flow` (routed engine) |
 | drawn array alone: standby, rail error (array_standby, array_rails) | at most 2 uA, 10 mV | 0.0058 uA, 0.0001 mV | 1.30 uA, 0.011 mV (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
 
 The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share of power and standby current comes
-from its synthesised gates without wire load, so it is an estimate until the engine is routed.
+from the routed engine of `make flow`, with one extracted capacitor a net.
 
 The margin branch of the sense amplifier was redesigned (S4 in `doc/design_review.rst`). The first
 branch, a fixed current with its gates at VDD, read a strong cell wrong once the high bitline was kicked
@@ -133,8 +138,7 @@ high, and the `sa_full_split` bench holds it to reading a full split right in 40
 (a planted fault with the fixed branch must fail it). The designed offset is lower than before (50.75 mV
 at ss to 145.25 mV at ff). With the branch gates low in normal reads and the stress delay running only in
 margin reads, the power row is met (fourth attempt, `doc/design_notes.rst`). The guard band across
-conditions is open (crossing-window in `signoff/pending`), and so are the parts that come next: the
-margin model, the engine's flow, the cell-ratio and logic faults, and the datasheet.
+conditions is open (crossing-window in `signoff/pending`).
 
 ![Partition rails and CAL_DONE in the function bench at tt](doc/calibration.png)
 
@@ -181,11 +185,16 @@ and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make
 
 | target | what it does |
 |---|---|
-| `setup` | Python packages, the engine and its gates, the drawn array |
+| `setup` | Python packages, the engine and its gates, the routed engine, the drawn array |
+| `flow` | the engine through the kit's stock OpenROAD flow (`flow/run.sh`, about 1.5 minutes), with its routed SPICE netlist |
 | `layout` | draws the array with its headers into `build/layout/pitram_array.gds` and measures LU.b and the wide-metal spacing on it |
 | `generated` | types out the array netlist and the bench stimuli |
 | `sizing` | gm/ID and FO4 tables, committed under `sizing/` |
-| `plots` | the calibration plot from the raw file of the run that `make` leaves |
+| `plots` | the calibration plot from the raw file of the run that `make` leaves, the access plot from `access-temperature`, the model plots from the last `make test` |
+| `datasheet` | the datasheet's table of rows from the last `make test` |
+| `access-temperature` | the read bench at ss, tt and ff from -40 to 125 C |
+| `model-runs` | the model bench at the five corners, one after the other |
+| `rail-levels` | rail levels of a 64 x 64 array chosen by dynamic programming on the fs model |
 | `cpu-time` | one function run at tt on one thread, with its CPU seconds per simulated ns |
 | `options-compare` | the function bench at tt with the whole-macro options and with gear at reltol 1e-4, side by side |
 | `read-mismatch` | the read bench at ss over 20 fixed-seed mismatch samples |
@@ -254,7 +263,8 @@ function bench.
 |---|---|
 | ngspice 45 with d_cosim | every bench, the engine co-simulated through Icarus |
 | Icarus Verilog 13 | the engine under d_cosim and its own testbench |
-| Yosys with the slang front end | the engine's gates for the power and standby benches |
+| Yosys with the slang front end | the engine's unplaced gates and the flow's synthesis |
+| OpenROAD with OpenROAD-flow-scripts | the engine through the kit's stock flow (`$FLOW_HOME`, platform ihp-sg13g2) |
 | KLayout, Magic, netgen | the kit's DRC deck, extraction and LVS of the drawn array, run by signoff |
 | signoff 1.6 | the sign-off command: corners, sample runs, limits and the pending list |
 | Python 3 with pytest, numpy, matplotlib, gdstk | measurement scripts, generators, sizing sweeps, tests |
@@ -266,11 +276,13 @@ function bench.
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf block, the generated array, the core and the top level |
 | `rtl/` | the calibration engine, its d_cosim wrapper, its testbench and its synthesis script |
+| `flow/` | the engine's flow settings, constraints, run script, figures and routed-netlist writer |
+| `model/` | the margin model, its sweep command and the rail-level programme |
 | `layout/` | the gdstk script that draws the array, the rule measurements and the layout plot |
 | `benches/` | ngspice decks, one per figure, and their generated stimuli |
 | `scripts/` | measurement scripts (access time, SNM, weak-cell window, the function and crossing commands, run comparison, CPU time) |
 | `sizing/` | gm/ID and FO4 sweeps and their generated tables |
 | `signoff/` | the locked limits, the macro's configuration, the drawn array's configuration and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | the datasheet, design notes, the design review table and the plot scripts |
 | `tests/` | pytest cases for the scripts and generators, their inputs, and the planted faults |
 | `requirements.txt` | the Python packages that the scripts and tests import |
