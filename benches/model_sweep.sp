@@ -17,7 +17,8 @@ RFQ fq xdut.q 1m
 VFQB fqb 0 0
 RFQB fqb xdut.qb 1T
 
-* The leakage points run with both breakers released, so the nodeset picks the state (Q low).
+* The leakage points hold Q at 0 V through its 1 mohm breaker. A nodeset alone let the operating point
+* settle in the other state for one mismatch draw of a cell with a cell ratio of 1 (sf, 1.35 V).
 .nodeset v(xdut.q)=0 v(xdut.qb)=0.75
 
 .control
@@ -52,10 +53,10 @@ end
 * CELL LEAKAGE
 * The op at the default reltol leaves QB up to a millivolt off the rail, which moves the leakage by a
 * few per cent, so the leakage points run at a tight reltol after every butterfly is done.
-* Each released breaker's source sits at its node's own level, so no current flows through the 1 Tohm.
+* The released breaker's source sits at QB's own level, so no current flows through the 1 Tohm.
 option reltol = 1e-6
 alter vwl dc = 0
-alter rfq 1T
+alter rfq 1m
 alter rfqb 1T
 foreach celsius $temps
   option temp = {$celsius}

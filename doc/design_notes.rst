@@ -480,6 +480,13 @@ Margin model
   40 samples, schematic), still above the specification's 60 mV. The project rows read_snm_target and
   model_read_snm_target hold it at 70 mV, and the planted fault fails both at fs (66.9 mV on the
   transistors, 67.2 mV from the model).
+- **Leakage point in the wrong state.** In the clean-clone ``.ci/run`` of commit 3119674 the cell-ratio
+  fault stopped the model bench at sf (seed 6, 1.35 V): the leakage operating point, steered only by a
+  nodeset, settled with Q high, and the bench exited with "the cell lost its state", which is no catch.
+  Every other row passed. The leakage points now hold Q at 0 V through its 1 mohm breaker. With that,
+  the faulted model runs at all five corners and misses model_read_snm_target at fs (67.2 mV), and the
+  nominal figures are unchanged to the last printed digit (``signoff sim signoff/pitram.toml model`` at
+  the five corners, before and after).
 - **Rail levels at the bottom of the grid.** ``make rail-levels`` on the fs model (125 C) chooses 0.75,
   0.76 and 0.77 V for a 64 x 64 array in 16 partitions at an array yield of 0.999 (8.26 uA of cell
   standby against 8.31 uA for uniform levels), because our cell passes the 60 mV and 150 mV floors at

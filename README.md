@@ -148,6 +148,23 @@ the run in the table). The weak cell sits in row 6, so partition 1 fails its mar
 VDDH at about 405 ns, while the other three stay on VDDL. CAL_DONE rises after 78 cycles, and the pins
 then read, write and read the array.
 
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and the row named
+beside it must fail there.
+
+| patch | slip | row that fails |
+|---|---|---|
+| `sense_timing.patch` | both sense taps taken after the first stage of the delay chain | guard_band |
+| `fixed_margin_branch.patch` | the margin branch of the sense amplifier back to a fixed current | margin_full_split |
+| `cell_ratio.patch` | the pull-down sized at the access width (cell ratio 1) | read_snm_target and model_read_snm_target (fs) |
+| `engine_partition_bits.patch` | the engine takes a failing read's partition from the row bits | logic_bench |
+| `layout_vvdd_strap.patch` | one VVDD strap shorted to VDD in the drawn array | LVS (`signoff/pitram_array.toml`) |
+
+The cell-ratio slip still meets the specification's read SNM floor (66.9 mV at fs against 60 mV), so the
+project holds read SNM at 70 mV on the transistors and on the model's prediction, 10 mV above the floor,
+which is the model's agreement allowance.
+
 ## Drawn array
 
 The bitcell array and its four header pairs are drawn by `layout/pitram_array.py` (gdstk) under the kit's

@@ -112,8 +112,8 @@ sense amplifier is strobed early from the short tap with a designed offset again
 partition with any failing bit moves to VDDH and gets its last pattern rewritten there. CAL_DONE then
 rises and the engine's clock is gated off until the next reset.
 
-Calibration writes every word, so the array holds the last calibration pattern (0x5555 in rows 0 and 2 of
-each partition, 0xAAAA in rows 1 and 3) when CAL_DONE rises, and any data from before the reset is lost.
+Calibration writes every word, so the array holds the last calibration pattern (0xAAAA in rows 0 and 2 of
+each partition, 0x5555 in rows 1 and 3) when CAL_DONE rises, and any data from before the reset is lost.
 
 The plot shows the function run at tt (extracted array) with one weak cell at row 6, column 4, a
 pull-down threshold lowered to the middle of the window in which the cell flips on a long read on VDDL
