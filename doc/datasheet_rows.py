@@ -21,6 +21,10 @@ SOURCES = {
 }
 
 
+# Commands that no SPICE corner bears on run once, under a row held at tt.
+ONE_RUN = ("RTL", "routed engine")
+
+
 class RowsError(Exception):
     pass
 
@@ -100,7 +104,7 @@ def table(rows, values):
     for row in rows:
         unit = row.get("unit", "")
         name = f"`{row['name']}`"
-        about = row.get("about", "").replace("|", "/")
+        about = row.get("about", "").replace("|", "\\|")
         if row.get("stretch"):
             name += " (stretch)"
         elif not row["locked"]:
@@ -115,6 +119,10 @@ def table(rows, values):
         typical_text = f"{number(worst(row, [('tt', v) for v in typical])[1])} {unit}" if typical else ""
         where, value = worst(row, entries)
         where = re.sub(r",? ?3sigma of \d+ samples|,? ?sigma of \d+ samples", "", where).strip(", ")
+        if source in ONE_RUN:
+            typical_text, where = "", "one run"
+        elif len(entries) > 1 and len({v for _, v in entries}) == 1:
+            where = f"all {len(entries)} runs"
         lines.append(f"| {name} | {about} | {bound(row)} {unit} | {typical_text} | {number(value)} {unit} | {where} "
                      f"| {source} |")
     return "\n".join(lines)

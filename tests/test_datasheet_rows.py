@@ -62,3 +62,16 @@ def test_update_needs_markers(tmp_path):
     datasheet_rows.update(document, "| a |", "run of x")
     text = document.read_text()
     assert "old" not in text and "| a |" in text and "from run of x" in text
+
+
+def test_one_run_and_equal_values(tmp_path):
+    limits = tmp_path / "rows.limits.toml"
+    limits.write_text('[[spec]]\nname = "flow_setup"\nfigure = "flow.setup_slack_ns"\nmin = 0\nunit = "ns"\n'
+                      '[[spec]]\nname = "function"\nfigure = "function.errors"\nmax = 0\nunit = "words"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nflow_setup,tt,2.64,ns,schematic\n"
+                      "function,tt,0,words,schematic\nfunction,ss,0,words,schematic\n")
+    rows = datasheet_rows.load_rows([str(limits)])
+    lines = datasheet_rows.table(rows, datasheet_rows.load_values(values)).splitlines()[2:]
+    assert "|  | 2.64 ns | one run | routed engine |" in lines[0]
+    assert "| 0 words | 0 words | all 2 runs |" in lines[1]

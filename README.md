@@ -88,10 +88,11 @@ Figures come from ngspice 45 with the kit's PSP models. The bitcell, column and 
 schematics (with the kit's junction areas and estimated wire loads). The read, standby, power and function
 benches simulate the drawn array's capacitance-only extraction with the periphery as schematic, and are
 marked "extracted array" below. The run that made each figure is named beside it, as `signoff sim
-signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 9be5071
-(4,736 s on 8 cores, with a solver probe at ff beside it for its first 72 minutes). Only `signoff run`, whose last line reads SIGNOFF PASS,
-signs a design off. That run ended SIGNOFF OPEN for the macro, with every failing row in `signoff/pending`, and
-SIGNOFF PASS for the drawn array alone.
+signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 7f02eb9
+(5,016 s on 8 cores). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run
+ended SIGNOFF PASS for the macro and for the drawn array. Two items of our own stay open in
+`signoff/pending`, which no signoff row judges: the guard band across supply and temperature
+(crossing-window) and the run-time bar.
 
 The function bench is one whole-macro run a corner. It finds the corner's weak-cell window, plants the
 window's middle in the cell at row 6, column 4, and runs reset, calibration, 16 reads of the last
@@ -223,20 +224,22 @@ and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make
 The function bench is the costly unit, one whole-macro transient of 1,285 ns a corner on one ngspice
 thread, and signoff runs one job a core, so the five runs start together and the rest of CI fits beside
 them. The function command prints its own wall and CPU seconds, the CPU per simulated ns and ngspice's
-counts from `rusage all`. From the clean-clone `.ci/run` of commit 9be5071 (8 cores):
+counts from `rusage all`. From the clean-clone `.ci/run` of commit 7f02eb9 (8 cores):
 
 | corner | wall | CPU | CPU a simulated ns | accepted / rejected points | Newton iterations |
 |---|---|---|---|---|---|
-| tt | 4,314 s | 4,155 s | 3.23 s | 30,406 / 10,586 | 155,398 |
-| ss | 4,407 s | 4,242 s | 3.30 s | 30,191 / 10,926 | 159,646 |
-| ff | 4,183 s | 4,004 s | 3.12 s | 30,605 / 10,200 | 150,717 |
-| sf | 4,301 s | 4,124 s | 3.21 s | 29,851 / 10,269 | 155,108 |
-| fs | 3,911 s | 3,742 s | 2.91 s | 27,568 / 9,422 | 141,403 |
+| tt | 4,012 s | 4,009 s | 3.12 s | 30,406 / 10,586 | 155,398 |
+| ss | 4,138 s | 4,134 s | 3.22 s | 30,191 / 10,926 | 159,646 |
+| ff | 3,888 s | 3,884 s | 3.02 s | 30,605 / 10,200 | 150,717 |
+| sf | 3,998 s | 3,992 s | 3.11 s | 29,851 / 10,269 | 155,108 |
+| fs | 3,623 s | 3,617 s | 2.81 s | 27,568 / 9,422 | 141,403 |
 
-The five runs took 20,267 s of CPU. The whole `.ci/run` took 4,736 s and 24,973 s of CPU, set by the ss
-run and the planted faults that signoff runs after the rows (281 s). A solver probe
-at ff (a sixth whole-macro run) shared the machine for the first 72 minutes, which is most likely why the
-wall times exceed the CPU times by about 4 %.
+The five runs took 19,636 s of CPU. The whole `.ci/run` took 5,016 s and 26,063 s of CPU: about 4
+minutes of set-up (the engine's flow takes 71 s), the ss run, then the planted faults that signoff runs
+after the rows side by side (767 s, set by the model bench under the cell-ratio fault, which took about
+as long as five model runs one after another) and the drawn array's configuration. The model bench takes about 152 s of CPU a corner beside the function runs.
+The clean-clone `.ci/run` of commit 9be5071, before the model and the flow, took 4,736 s with the same
+solver counts, 2.91 to 3.30 s of CPU a simulated ns, and a solver probe beside it.
 
 The earlier clean-clone `.ci/run` of commit af311d4 ran the same bench with a 1 ns largest step. It took
 4,463 s and 22,794 s of CPU, the function runs 3,546 s (fs) to 4,076 s (ss) of wall time at 2.76 to
