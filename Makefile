@@ -11,7 +11,7 @@ RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
 PACKAGES := build/python-packages.stamp
 GDS := build/layout/pitram_array.gds
 FLOW_NETLIST := build/flow/pitram_cal_routed.sp
-FLOW_SOURCES := rtl/pitram_cal.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh) flow/routed_netlist.py
+FLOW_SOURCES := rtl/pitram_cal.sv rtl/pitram_cal_clock_gate_sg13g2.v $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh) flow/routed_netlist.py
 
 .PHONY: all setup engine flow layout generated sizing test pytest signoff calibrate-raised cpu-time options-compare read-mismatch crossing access-temperature plots datasheet model-runs rail-levels clean
 
@@ -40,7 +40,7 @@ $(ENGINE): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s pitram_cal_cosim -o $@ $(RTL)
 
-$(GATES): rtl/pitram_cal.sv rtl/synth_engine.tcl
+$(GATES): rtl/pitram_cal.sv rtl/pitram_cal_clock_gate_sg13g2.v rtl/synth_engine.tcl
 	mkdir -p $(dir $@)
 	yosys -q -l build/rtl/synth_engine.log -c rtl/synth_engine.tcl
 

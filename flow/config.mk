@@ -10,6 +10,7 @@ export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_BLACKBOXES = pitram_cal_clock_gate
 export SYNTH_CANONICALIZE_TCL = $(PROJECT_DIR)/flow/clock_gate.tcl
+export CLOCK_GATE_VERILOG = $(PROJECT_DIR)/rtl/pitram_cal_clock_gate_sg13g2.v
 
 # CORNERS
 # Repair and reports see the kit's slow and fast Liberty together. Hold is repaired with some margin

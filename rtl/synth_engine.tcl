@@ -11,13 +11,7 @@ read_slang rtl/pitram_cal.sv --top pitram_cal --blackboxed-module pitram_cal_clo
 
 # The latch-and-AND clock gate would map to a loose latch and an AND, so its body is replaced by the
 # kit's integrated gate, which has the same function.
-set clock_gate [file tempfile clock_gate_file .v]
-puts $clock_gate {module pitram_cal_clock_gate (input clk, input enable, output clk_gated);
-    sg13g2_lgcp_1 gate (.GCLK(clk_gated), .CLK(clk), .GATE(enable));
-endmodule}
-close $clock_gate
-read_verilog -overwrite $clock_gate_file
-file delete $clock_gate_file
+read_verilog -overwrite rtl/pitram_cal_clock_gate_sg13g2.v
 
 # SYNTHESIS
 hierarchy -check -top pitram_cal
