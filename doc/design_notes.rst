@@ -480,6 +480,10 @@ Margin model
   40 samples, schematic), still above the specification's 60 mV. The project rows read_snm_target and
   model_read_snm_target hold it at 70 mV, and the planted fault fails both at fs (66.9 mV on the
   transistors, 67.2 mV from the model).
+- **Design-target row at tt only.** The first read_snm_target row had samples but no corner list, and
+  signoff runs a row with samples at the typical corner alone, so the cell-ratio fault passed it
+  (122.4 mV at tt) in ``signoff run --only faults`` on the working copy. The row now names all five
+  corners, and ``signoff sim`` of snm_read on a patched copy misses it at fs (66.9 mV).
 - **Leakage point in the wrong state.** In the clean-clone ``.ci/run`` of commit 3119674 the cell-ratio
   fault stopped the model bench at sf (seed 6, 1.35 V): the leakage operating point, steered only by a
   nodeset, settled with Q high, and the bench exited with "the cell lost its state", which is no catch.

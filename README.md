@@ -108,22 +108,22 @@ calibration pattern, 16 writes of address-unique words and 16 reads.
 | weak-cell window, middle shift of the pull-down threshold (function.dvt_mv) | | -423.4 to -397.7 mV, -410.5 mV | 17.2 mV wide at ff (-273.4 to -256.2 mV) | `function` (schematic bitcell) |
 | read access in the function bench, clock to Q (function.t_access_ns) | | 1.78 ns | 2.77 ns (ss); 1.40 ns at ff | `function` (extracted array) |
 | read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.92 ns (ss, 125 C); 2.85 ns at -40 C | `read --corner ss` (extracted array) |
-| read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` |
-| hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` |
-| write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` |
+| read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` (schematic) |
+| hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` (schematic) |
+| write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` (schematic) |
 | standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 15.8 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array, routed engine) |
 | power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.328 mW, of which 2.8 uW the routed engine | | `power --corner tt` (extracted array, routed engine) |
-| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 871.3 mV | 492.6 mV (ss) | `delay` |
-| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.887 | 0.738 (ss) | `delay` |
-| extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` |
-| margin-read split (delay.split_guard_mv) | goal above the margin offset | 982.4 mV | 642.8 mV (sf) | `delay` |
-| designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` |
-| sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` |
-| margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (tt in CI; the other four corners as `signoff sim` on commit d9783c3, the same circuit) |
+| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 871.3 mV | 492.6 mV (ss) | `delay` (schematic) |
+| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.887 | 0.738 (ss) | `delay` (schematic) |
+| extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` (schematic) |
+| margin-read split (delay.split_guard_mv) | goal above the margin offset | 982.4 mV | 642.8 mV (sf) | `delay` (schematic) |
+| designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` (schematic) |
+| sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` (schematic) |
+| margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (schematic; tt in CI; the other four corners as `signoff sim` on commit d9783c3, the same circuit) |
 | latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1034.7 ps (ss, -40 C, nominal); 870.1 ps worst of 39 mismatch runs (ss, 125 C, sample 9) | `read --corner ss`; `signoff sim signoff/pitram.toml read --corner ss --samples 20 --at temp=-40,125`, as `make read-mismatch` (extracted array, sample 14 at -40 C stopped, see `doc/design_notes.rst`) |
-| engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` |
+| engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` (RTL in Icarus) |
 | margin model against the transistors, mean read SNM at the held-out 0.88 V (model.read_snm_err_mv) | at most 10 mV | 0.27 mV | 1.19 mV (ss) | `model` (model fitted to schematic sweeps) |
-| model's read SNM at 0.88 V, mean - 3 sigma (model.read_snm_3sigma_mv) | project row, at least 70 mV | 145.4 mV | 94.8 mV (fs) | `model` |
+| model's read SNM at 0.88 V, mean - 3 sigma (model.read_snm_3sigma_mv) | project row, at least 70 mV | 145.4 mV | 94.8 mV (fs) | `model` (model fitted to schematic sweeps) |
 | routed engine: setup slack, hold slack, DRC markers (flow) | at least 0, at least 0, 0 | | 2.64 ns (slow), 0.077 ns (fast), 0 | `flow` on `make flow` (routed engine) |
 | drawn array alone: standby, rail error (array_standby, array_rails) | at most 2 uA, 10 mV | 0.0058 uA, 0.0001 mV | 1.30 uA, 0.011 mV (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
 
