@@ -13,7 +13,7 @@ GDS := build/layout/pitram_array.gds
 FLOW_NETLIST := build/flow/pitram_cal_routed.sp
 FLOW_SOURCES := rtl/pitram_cal.sv rtl/pitram_cal_clock_gate_sg13g2.v $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh) flow/routed_netlist.py
 
-.PHONY: all setup engine flow layout generated sizing test pytest signoff calibrate-raised cpu-time options-compare read-mismatch crossing access-temperature plots datasheet model-runs rail-levels clean
+.PHONY: all setup engine flow layout generated sizing test pytest signoff calibrate-raised cold-calibration boost cpu-time options-compare read-mismatch crossing over-rejection access-temperature plots datasheet model-runs rail-levels clean
 
 # WHOLE MACRO AT TYPICAL
 all: setup
@@ -90,6 +90,21 @@ calibrate-raised: setup
 	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/recorded/calibrate-raised \
 		-D function_args="--device XPDL --sign +"
 
+# Calibration in the cold, use when hot: at ff and 1.32 V the macro calibrates at -40 C with a weak cell
+# that holds on a normal read there but flips on one at 125 C. The margin read must still send its partition
+# to VDDH, and every read must be right. One whole-macro run of about an hour.
+cold-calibration: setup
+	mkdir -p build/recorded/cold-calibration
+	$(SIGNOFF) sim signoff/pitram.toml function --corner ff --at vdd=1.32 --at temp=-40 \
+		--out build/recorded/cold-calibration -D function_args="--flip-temp 125"
+
+# The boosted wordline in a margin read at ss and ff: its level at the end of the stress and the charge the
+# driver pushes back into VDDL (margin_read bench, nominal cell).
+boost:
+	for corner in ss ff; do \
+		$(SIGNOFF) sim signoff/pitram.toml margin_read --corner $$corner --out build/recorded/boost/$$corner || exit 1; \
+	done
+
 # PLOTS AND DATASHEET
 # The calibration plot comes from the raw file of the function run at tt that make writes, the access
 # plot from make access-temperature, and the model plots and the datasheet's table of rows from the last
@@ -162,7 +177,8 @@ access-temperature: setup
 	done
 
 # A cell that passes the margin read at one condition must not flip on a long read at another. One
-# signoff run a condition, two at a time, then the table of escape windows. About an hour on two cores.
+# signoff run a condition, two at a time, then the table of escape windows. About two hours on two cores
+# (each margin read takes 25 to 50 s); make crossing CROSSING_JOBS=4 took 39 minutes.
 CROSSING_RUNS = $(shell $(PYTHON) scripts/crossing.py conditions)
 CROSSING_JOBS ?= 2
 
@@ -176,6 +192,23 @@ build/crossing/runs/%.log:
 	$(SIGNOFF) sim signoff/pitram.toml crossing --corner $(word 1,$(subst _, ,$*)) \
 		--at vdd=$(word 2,$(subst _, ,$*)) --at temp=$(word 3,$(subst _, ,$*)) \
 		--out build/crossing/runs/$* > $@ 2>&1
+
+# V5: over-rejection of nominal cells. At each corner 40 fixed-seed mismatch samples of a nominal cell get
+# their margin-read limit bisected as a pull-down threshold shift (a reduced deck with the control edges of
+# the full margin read), then the mean, sigma, false-reject probability of one cell and the fraction of
+# 64-cell partitions left on VDDL. The table adds the model's cell standby for that fraction, from
+# make model-runs. About 1,350 s of CPU a corner (tt), nine minutes on three cores.
+OVER_REJECT_CORNERS ?= tt ss ff sf fs
+OVER_REJECT_JOBS ?= 4
+
+over-rejection: setup
+	mkdir -p build/recorded/over-rejection
+	for corner in $(OVER_REJECT_CORNERS); do \
+		$(SIGNOFF) sim signoff/pitram.toml over_reject --corner $$corner --out build/recorded/over-rejection/$$corner \
+			-D over_reject_args="--jobs $(OVER_REJECT_JOBS)" > build/recorded/over-rejection/$$corner.log || exit 1; \
+	done
+	$(PYTHON) scripts/over_reject_table.py build/recorded/over-rejection build/recorded/model \
+		--out build/recorded/over-rejection/table.txt
 
 clean:
 	rm -rf build

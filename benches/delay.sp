@@ -37,7 +37,7 @@ XCTRL clk rst_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd cal_ce cal_we 0 0 0 0 0 cal_d0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 guard sae wend done
 + ar0 ar1 ar2 ar3 allr dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 guardr
-+ wlen pre_n saeg wpulse vdd 0 pitram_ctrl
++ wlen pre_n saeg wpulse str strb rdu vdd 0 pitram_ctrl
 XDLY pre_n guardr sae wend vdd 0 pitram_delay
 
 * ROW 0
@@ -45,7 +45,7 @@ XDLY pre_n guardr sae wend vdd 0 pitram_delay
 XHDR 0 vvdd vdd vddl 0 pitram_header
 XDEC ar0 ar1 ar2 ar3 allr wlen dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12
 + dec13 dec14 dec15 vdd 0 pitram_rowdec
-XWLDRV dec0 wl vdd vvdd 0 pitram_wldrv
+XWLDRV dec0 wl str strb rdu vdd vvdd 0 pitram_wldrv
 CWL wl 0 5f
 
 * The row's other 15 cells load the wordline, their bitlines held at VDD.

@@ -37,7 +37,7 @@ XCTRL clk rst_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd cal_ce cal_we 0 0 0 0 0 cal_d0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 guard sae wend done
 + ar0 ar1 ar2 ar3 allr dr0 dr1 dr2 dr3 dr4 dr5 dr6 dr7 dr8 dr9 dr10 dr11 dr12 dr13 dr14 dr15 guardr
-+ wlen pre_n saeg wpulse vdd 0 pitram_ctrl
++ wlen pre_n saeg wpulse str strb rdu vdd 0 pitram_ctrl
 XDLY pre_n guardr sae wend vdd 0 pitram_delay
 
 * ROW 0
@@ -45,7 +45,10 @@ XDLY pre_n guardr sae wend vdd 0 pitram_delay
 XHDR 0 vvdd vdd vddl 0 pitram_header
 XDEC ar0 ar1 ar2 ar3 allr wlen dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9 dec10 dec11 dec12
 + dec13 dec14 dec15 vdd 0 pitram_rowdec
-XWLDRV dec0 wl vdd vvdd 0 pitram_wldrv
+* VWLRAIL carries the driver's current from the partition rail, so the charge that the driver pushes back
+* into VDDL while the boost holds the wordline above the rail is measured.
+VWLRAIL vvdd vvdd_wl 0
+XWLDRV dec0 wl str strb rdu vdd vvdd_wl 0 pitram_wldrv
 CWL wl 0 5f
 
 * The row's other 15 cells load the wordline, their bitlines held at VDD.
@@ -157,7 +160,7 @@ XSA14 vdd vddl saeg guardr 0 sa14 sab14 vdd 0 pitram_sa
 XSA15 vdd vddl saeg guardr 0 sa15 sab15 vdd 0 pitram_sa
 
 .option method=gear reltol=1e-4 klu
-.save v(vdd) v(clk) v(pre_n) v(wl) v(saeg) v(done) v(q) v(bl) v(blb) v(xcell0.q) v(xcell0.qb)
+.save v(vdd) v(vvdd) v(clk) v(pre_n) v(wl) v(saeg) v(done) v(q) v(bl) v(blb) v(xcell0.q) v(xcell0.qb) i(vwlrail)
 
 .control
 alter @n.xcell0.xpdr.nsg13_lv_nmos[delvto] = $&dvt
@@ -188,6 +191,17 @@ let cell_flipped = v(xcell0.qb)[last] lt v(xcell0.q)[last]
 let split_mv = split * 1000
 let t_stress_ps = (t_release - t_wl) * 1e12
 let t_sae_ps = (t_sae - t_release) * 1e12
-print margin_pass cell_flipped split_mv t_stress_ps t_sae_ps
+
+* BOOST
+* The wordline and the partition rail at the end of the stress, the wordline's lowest level from then to
+* the strobe, and the charge that flows back from the driver into VVDD (VDDL) over the whole access.
+meas tran wl_stress_v find v(wl) at=$&t_release
+meas tran vvdd_stress_v find v(vvdd) at=$&t_release
+meas tran wl_low_v min v(wl) from=$&t_release to=$&t_sae
+let wl_over_rail_mv = (wl_stress_v - vvdd_stress_v) * 1000
+let back = -i(vwlrail) * (i(vwlrail) lt 0)
+meas tran q_back integ back from=$&t_edge to=12n
+let q_back_fc = q_back * 1e15
+print margin_pass cell_flipped split_mv t_stress_ps t_sae_ps wl_stress_v wl_low_v wl_over_rail_mv q_back_fc
 .endc
 .end

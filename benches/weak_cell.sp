@@ -1,7 +1,8 @@
 Weak-cell long read of pitram_bitcell with one pull-down shifted, on VDDL and on VDDH
 .include cells/pitram_bitcell.sp
+.include cells/pitram_wldrv.sp
 
-.param dvt = 0.47
+.param dvt = 0.527
 .param weak_right = 0
 .csparam dvt = {dvt}
 .csparam weak_right = {weak_right}
@@ -17,9 +18,12 @@ VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd - vddl_drop}
 VCELL vcell 0 {vdd - vddl_drop}
 
-* WORDLINE ON THE CELL RAIL
+* WORDLINE: THE MACRO'S NORMAL READ
+* pitram_wldrv on the cell rail, with its read underdrive on and no boost, as in every normal read.
+* The wordline stays up for 5 ns, far longer than a read, so the cell settles where the read leaves it.
 VWLIN wlin 0 pwl(0 0 0.5n 0 0.55n {vdd} 5.5n {vdd} 5.55n 0)
-XWLBUF wl wlin vcell 0 sg13g2_buf_2
+XWLDRV wlin wl 0 vdd vdd vdd vcell 0 pitram_wldrv
+CWL wl 0 5f
 
 * BITLINES HELD AT VDD
 XPBL bl 0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -39,12 +43,14 @@ end
 
 tran 10p 7n
 let flips_vddl = (v(xdut.q)[length(time) - 1] gt v(xdut.qb)[length(time) - 1]) ne q_high
-print flips_vddl
+meas tran wl_vddl_v find v(wl) at=5n
+print flips_vddl wl_vddl_v
 
 alter vcell dc = $&vhigh
 tran 10p 7n
 let flips_vddh = (v(xdut.q)[length(time) - 1] gt v(xdut.qb)[length(time) - 1]) ne q_high
-print flips_vddh
+meas tran wl_vddh_v find v(wl) at=5n
+print flips_vddh wl_vddh_v
 .endc
 
 .end

@@ -9,28 +9,28 @@ XCTRL CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 
 + CAL_ACT CAL_CE CAL_WE CAL_A0 CAL_A1 CAL_A2 CAL_A3 CAL_ALL CAL_D0 CAL_D1 CAL_D2 CAL_D3 CAL_D4 CAL_D5
 + CAL_D6 CAL_D7 CAL_D8 CAL_D9 CAL_D10 CAL_D11 CAL_D12 CAL_D13 CAL_D14 CAL_D15 GUARD SAE WEND DONE
 + AR0 AR1 AR2 AR3 ALLR DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 GUARDR
-+ WLEN PRE_N SAEG WPULSE VDD VSS pitram_ctrl
++ WLEN PRE_N SAEG WPULSE STR STRB RDU VDD VSS pitram_ctrl
 XDLY PRE_N GUARDR SAE WEND VDD VSS pitram_delay
 
 * ROW DECODER AND WORDLINE DRIVERS
 XDEC AR0 AR1 AR2 AR3 ALLR WLEN DEC0 DEC1 DEC2 DEC3 DEC4 DEC5 DEC6 DEC7 DEC8 DEC9 DEC10 DEC11 DEC12
 + DEC13 DEC14 DEC15 VDD VSS pitram_rowdec
-XWL0 DEC0 WL0 VDD VVDD0 VSS pitram_wldrv
-XWL1 DEC1 WL1 VDD VVDD0 VSS pitram_wldrv
-XWL2 DEC2 WL2 VDD VVDD0 VSS pitram_wldrv
-XWL3 DEC3 WL3 VDD VVDD0 VSS pitram_wldrv
-XWL4 DEC4 WL4 VDD VVDD1 VSS pitram_wldrv
-XWL5 DEC5 WL5 VDD VVDD1 VSS pitram_wldrv
-XWL6 DEC6 WL6 VDD VVDD1 VSS pitram_wldrv
-XWL7 DEC7 WL7 VDD VVDD1 VSS pitram_wldrv
-XWL8 DEC8 WL8 VDD VVDD2 VSS pitram_wldrv
-XWL9 DEC9 WL9 VDD VVDD2 VSS pitram_wldrv
-XWL10 DEC10 WL10 VDD VVDD2 VSS pitram_wldrv
-XWL11 DEC11 WL11 VDD VVDD2 VSS pitram_wldrv
-XWL12 DEC12 WL12 VDD VVDD3 VSS pitram_wldrv
-XWL13 DEC13 WL13 VDD VVDD3 VSS pitram_wldrv
-XWL14 DEC14 WL14 VDD VVDD3 VSS pitram_wldrv
-XWL15 DEC15 WL15 VDD VVDD3 VSS pitram_wldrv
+XWL0 DEC0 WL0 STR STRB RDU VDD VVDD0 VSS pitram_wldrv
+XWL1 DEC1 WL1 STR STRB RDU VDD VVDD0 VSS pitram_wldrv
+XWL2 DEC2 WL2 STR STRB RDU VDD VVDD0 VSS pitram_wldrv
+XWL3 DEC3 WL3 STR STRB RDU VDD VVDD0 VSS pitram_wldrv
+XWL4 DEC4 WL4 STR STRB RDU VDD VVDD1 VSS pitram_wldrv
+XWL5 DEC5 WL5 STR STRB RDU VDD VVDD1 VSS pitram_wldrv
+XWL6 DEC6 WL6 STR STRB RDU VDD VVDD1 VSS pitram_wldrv
+XWL7 DEC7 WL7 STR STRB RDU VDD VVDD1 VSS pitram_wldrv
+XWL8 DEC8 WL8 STR STRB RDU VDD VVDD2 VSS pitram_wldrv
+XWL9 DEC9 WL9 STR STRB RDU VDD VVDD2 VSS pitram_wldrv
+XWL10 DEC10 WL10 STR STRB RDU VDD VVDD2 VSS pitram_wldrv
+XWL11 DEC11 WL11 STR STRB RDU VDD VVDD2 VSS pitram_wldrv
+XWL12 DEC12 WL12 STR STRB RDU VDD VVDD3 VSS pitram_wldrv
+XWL13 DEC13 WL13 STR STRB RDU VDD VVDD3 VSS pitram_wldrv
+XWL14 DEC14 WL14 STR STRB RDU VDD VVDD3 VSS pitram_wldrv
+XWL15 DEC15 WL15 STR STRB RDU VDD VVDD3 VSS pitram_wldrv
 
 * ARRAY
 XARRAY BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

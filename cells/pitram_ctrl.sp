@@ -2,7 +2,7 @@
 + CAL_ACT CAL_CE CAL_WE CAL_A0 CAL_A1 CAL_A2 CAL_A3 CAL_ALL CAL_D0 CAL_D1 CAL_D2 CAL_D3 CAL_D4 CAL_D5
 + CAL_D6 CAL_D7 CAL_D8 CAL_D9 CAL_D10 CAL_D11 CAL_D12 CAL_D13 CAL_D14 CAL_D15 GUARD SAE WEND DONE
 + AR0 AR1 AR2 AR3 ALLR DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 GUARDR
-+ WLEN PRE_N SAEG WPULSE VDD VSS
++ WLEN PRE_N SAEG WPULSE STR STRB RDU VDD VSS
 * CLOCK
 * one buf_8 drives the 26 flop clock pins
 XCK CK CLK VDD VSS sg13g2_buf_8
@@ -89,6 +89,14 @@ XDLY4 ACTD4 ACTD3 VDD VSS sg13g2_dlygate4sd3_1
 XDLY5 ACTD5 ACTD4 VDD VSS sg13g2_dlygate4sd3_1
 XAPR PREI ACT ACTD5 ACTREL VDD VSS sg13g2_a21o_1
 XBPR PRE_N PREI VDD VSS sg13g2_buf_8
+
+* WORDLINE MODE
+* STR and its complement STRB switch the 16 wordline drivers to the boost through a margin read. RDU turns
+* their read underdrive on in every access but a write and a margin read. All three change on the access
+* edge from flops, ahead of the wordline, which waits for ACT, WLEN and the decoder.
+XBSTR STR STRESS VDD VSS sg13g2_buf_2
+XISTR STRB STRESS VDD VSS sg13g2_inv_2
+XRDU RDU WER STRESS VDD VSS sg13g2_nor2_1
 
 * STROBES
 XSAE SAEI WER SAE VDD VSS sg13g2_nor2b_1

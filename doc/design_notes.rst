@@ -314,23 +314,23 @@ The figures below are Newton iterations and time points of the first 100 ns of t
 (schematic array, one thread), run by ngspice directly on signoff's deck. Iterations, not seconds, are
 compared, because the machine was shared and device load is 92 % of the time.
 
-=========================================================  ==========  ================  =========
+=========================================================  ==========  =================  =========
 options                                                    iterations  accepted/rejected  result
-=========================================================  ==========  ================  =========
-gear, trtol 20, reltol 2e-3, vntol 1e-5 (as landed)        7,868       1,551 / 518       ran
-trap, trtol 7, reltol 5e-3, vntol 1e-4                     4,494       799 / 182         ran
-same with itl4 = 30                                        4,494       799 / 182         ran
-same with 200 ps bridge edges instead of 50 ps             4,436       787 / 175         ran
-same with a 0.25 ns largest step                           5,397       978 / 177         ran
-gear, trtol 7, reltol 5e-3, vntol 1e-4                     5,404       1,082 / 251       ran
-trap, reltol 1e-2                                          ..          ..                stopped at 47 ns
-trap, reltol 5e-3, xtrtol 7                                4,449       492 / 28          ran
-trap, reltol 5e-3, xtrtol 3                                4,126       573 / 52          ran
-gear, reltol 2e-3, vntol 1e-5, xtrtol 7                    4,940       744 / 143         ran
-trap, reltol 2e-3, vntol 1e-5, xtrtol 7                    ..          ..                stopped at 55 ns
-gear, reltol 5e-3, vntol 1e-4, xtrtol 7                    ..          ..                stopped at 47 ns
-gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1,806     ran
-=========================================================  ==========  ================  =========
+=========================================================  ==========  =================  =========
+gear, trtol 20, reltol 2e-3, vntol 1e-5 (as landed)        7,868       1,551 / 518        ran
+trap, trtol 7, reltol 5e-3, vntol 1e-4                     4,494       799 / 182          ran
+same with itl4 = 30                                        4,494       799 / 182          ran
+same with 200 ps bridge edges instead of 50 ps             4,436       787 / 175          ran
+same with a 0.25 ns largest step                           5,397       978 / 177          ran
+gear, trtol 7, reltol 5e-3, vntol 1e-4                     5,404       1,082 / 251        ran
+trap, reltol 1e-2                                          ..          ..                 stopped at 47 ns
+trap, reltol 5e-3, xtrtol 7                                4,449       492 / 28           ran
+trap, reltol 5e-3, xtrtol 3                                4,126       573 / 52           ran
+gear, reltol 2e-3, vntol 1e-5, xtrtol 7                    4,940       744 / 143          ran
+trap, reltol 2e-3, vntol 1e-5, xtrtol 7                    ..          ..                 stopped at 55 ns
+gear, reltol 5e-3, vntol 1e-4, xtrtol 7                    ..          ..                 stopped at 47 ns
+gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1,806      ran
+=========================================================  ==========  =================  =========
 
 - **Rejected time points.** A quarter of the time points were rejected. A larger Newton limit (itl4 = 30)
   left every count unchanged, so none of them is a Newton failure: they are truncation-error rejections.
@@ -420,8 +420,8 @@ condition ``benches/margin_read.sp`` (the real pitram_ctrl, header, decoder, wor
 of 16 cells) bisects the largest lowered threshold on the weak cell's pull-down that still passes the
 margin read, and ``benches/weak_cell.sp`` the smallest that flips a long read on VDDL. The escape window is
 the first minus the second, in mV of threshold shift, and must be negative. The table holds ``make
-crossing`` on the landed circuit (schematic: the 7.5 um margin branch, the normal tap at D7, the five-stage
-stress from ACT). The same run on the circuit of the third power attempt (NOR gates, STRESS flop) gave
+crossing`` on the circuit before the guard band (schematic: the 7.5 um margin branch, the normal tap at D7,
+the five-stage stress from ACT, the wordline on the partition rail in every read). The same run on the circuit of the third power attempt (NOR gates, STRESS flop) gave
 every entry of the table to 0.1 mV, and the first run, before the branch and the tap, the same picture
 within about 3 mV: 10 of 20 pairs open, the worst +142.2 mV. ``make crossing`` on the skew branch of S4
 with the STRESS flop (commit d9783c3) gave every entry of the table again to 0.1 mV, since the margin read
@@ -440,7 +440,7 @@ fs       -11.7         +14.1         +135.9        -135.2
 Each pair reads calibration → use. The temperature pairs run at 1.20 V for tt, 1.32 V for ff and 1.08 V
 for the others.
 
-- **Margin read blind to its own offset (attempt 1, the landed design).** A read-unstable cell that has
+- **Margin read blind to its own offset (attempt 1).** A read-unstable cell that has
   not flipped splits far more than the designed offset, so the offset decides nothing for this cell. The
   margin read is a test of whether the cell flips within about 1 ns of stress and sensing, and it passes
   up to the long-read flip threshold and 0.8 to 5.5 mV beyond it at every one of the 16 conditions. The
@@ -453,12 +453,107 @@ for the others.
   the cold against a flip at -256.2 mV at 125 C (+25.0 mV), and at tt 1.2 V +7.0 mV. A read-stability
   drift with temperature is therefore not closed by a stronger stress alone. Calibrating at the
   operating temperature, or recalibrating (RST_N) once the die is warm, are the remaining options, and
-  they change the architecture. The guard band stays open in ``signoff/pending`` (crossing-window).
+  they change the architecture. The guard band stayed open in ``signoff/pending`` (crossing-window)
+  until attempt 3.
 - **Margin-read deck ended too early at ss and 125 C.** On the circuit of the third power attempt the ss 1.08 V 125 C run
   stopped with "fails with no shift": a nominal cell failed the margin read with a 760 mV split at SAE.
   DONE rose 5.7 ns after the edge and the deck ended at 9.5 ns with Q still falling (0.88 V), so the
   cell was counted as failing. The deck now runs to 12 ns and reports an error when Q ends between
   10 % and 90 % of VDD. With it the ss temperature pairs are +125.8 and -126.6 mV.
+
+**Attempt 3: boosted margin read and underdriven normal read (the landed design).** ``make crossing`` on
+the circuit committed with this table (schematic, 2026-12-26): the selected wordline on VDD through the
+stress of a margin read, the wordline underdriven by a 0.30 um diode nMOS in every normal read, the normal
+tap at D9. Both the margin bench and the long-read bench use the product's pitram_wldrv and its modes.
+All 20 pairs are below zero, the worst -15.6 mV (ff, calibrated at -40 C, used at 125 C), and every other
+pair below -29 mV.
+
+=======  ============  ============  ============  ============
+process  1.08→1.32 V   1.32→1.08 V   -40→125 C     125→-40 C
+=======  ============  ============  ============  ============
+tt       -196.9        -128.1        -29.7         -291.4
+ss       -210.9        -122.7        -53.9         -289.1
+ff       -170.3        -137.5        -15.6         -289.1
+sf       -198.4        -127.3        -46.1         -286.7
+fs       -185.9        -132.0        -43.0         -297.7
+=======  ============  ============  ============  ============
+
+At each of the 16 conditions the margin read now rejects from 149 to 177 mV of threshold shift before the
+cell flips on a long read there (window at the same condition, 6th column of ``make crossing``'s first
+table), against 0.8 to 5.5 mV before. That is more than the flip threshold's drift with temperature
+(135.2 mV from -40 to 125 C at tt, 1.20 V; 139.9 mV at ff, 1.32 V), which is what closes the cold-to-hot
+pairs: the margin read at ff, 1.32 V, -40 C rejects from -281.2 mV, and the long read at 125 C flips
+from -294.5 mV.
+
+
+Guard band (S6, V1, V2, V5)
+---------------------------
+
+- **Boost through the output pMOS (V2).** A wordline pulled to VDD in a margin read is above VVDD on a VDDL
+  partition, and pitram_wldrv's output pMOS, its source on VVDD and its gate low, then conducts backwards
+  from the wordline into VDDL (the review puts it above 130 uA; not measured here on the old driver). The
+  driver now takes its rail pull-up gate from a NAND of IN and STRESSB, so that pMOS is off through the
+  stress, and a boost pMOS of the same 2.0 um from VDD takes the wordline up, gated by a NAND of IN and
+  STRESS. ``make boost`` (margin_read bench, nominal cell, schematic): the wordline at the end of the
+  stress is 1.080 V at ss (199.98 mV above VVDD, 0.88 V) and 1.3199 V at ff (200.5 mV above 1.1194 V), and
+  the charge that flows back into VDDL through the driver while the wordline is above the rail is
+  4.00 fC at ss and 2.86 fC at ff a margin read.
+- **An assist on VDDL alone (V1).** The underdrive is a diode-connected nMOS from the wordline to VSS,
+  switched in by RDU in every access but a write and a margin read, on VDDH and VDDL partitions alike. Its
+  current rises with the wordline, so it does not shrink on VDDH, and a read on VDDH stays the softer one:
+  with the 0.30 um diode the weak_window search at ff, 1.32 V, 125 C flips the cell on VDDL from -295.3 mV
+  and on VDDH from -314.1 mV (schematic, ``scripts/weak_window.py``). In the
+  cold calibration run below the window at ff, 1.32 V, -40 C is 18.0 mV wide (-452.3 to -434.4 mV). At the
+  five locked corners (``scripts/weak_window.py`` with the function run's weak device, on the headers and
+  netlists of the ``make over-rejection`` runs) it is 28.9 mV wide at tt, 39.8 mV at ss, 18.0 mV at ff,
+  34.4 mV at sf and 32.8 mV at fs; the function run prints it at each corner (weak_window row, at least
+  5 mV).
+- **The tt window moved.** With the product's read in ``benches/weak_cell.sp`` the deck's old shift
+  (0.47 V, the middle of the tt window on a plain buffer) no longer flips the cell on VDDL. The deck holds
+  the new tt middle, 0.527 V: at tt it flips on VDDL and holds on VDDH, with the wordline 58 mV under
+  VDDL (0.942 V) and 73 mV under VDDH (1.127 V).
+  The same shift holds on VDDL at ss and sf and flips on VDDH at ff and fs (``signoff sim`` of weak_cell at
+  each corner, schematic), since each corner has its own window. The weak_cell rows stay at tt, and
+  the function command searches each corner's own window (weak_window row, at least 5 mV).
+- **Normal tap short of the guard band.** With the underdrive and the normal tap at D7, guard_band at ss
+  fell to 0.4007 (at least 0.45; delay bench, schematic), since an underdriven normal read integrates a
+  smaller split at the same time while the boosted margin read splits faster. The normal tap moved two
+  stages to D9. delay bench at each corner (schematic): guard_band 0.783 tt, 0.502 ss, 0.971 ff,
+  0.583 sf, 0.775 fs; split_normal_read 874.4 mV tt, 484.7 mV ss, 1,164.6 mV ff, 538.9 mV sf,
+  775.0 mV fs. The read bench on the extracted array at ss reads in 3.02 ns at -40 C and 3.14 ns at
+  125 C (read_access at most 5 ns, the stretch 3.5 ns), sense margin 1,024.7 and 926.7 ps
+  (``signoff sim signoff/pitram.toml read --corner ss --at temp=-40,125``).
+- **What the assist costs in power.** The diode conducts while a read's wordline is up. The power bench
+  at tt gives 0.3332 mW (at most 0.35 mW; schematic levels, extracted array) against 0.328 mW before the
+  guard band (clean-clone ``.ci/run`` of commit 7f02eb9).
+- **Over-rejection (V5).** A harder margin read also rejects nominal cells whose mismatch is unlucky, and
+  each such cell sends its partition to VDDH for nothing. ``make over-rejection`` bisects, for 40
+  fixed-seed mismatch samples of a nominal cell at each locked corner and its own supply and
+  temperature, the pull-down threshold shift at which the margin read first rejects the cell (a reduced
+  deck with the full margin read's control edges; the nominal cell's limit in the full deck beside it).
+  From the mean and sigma of the 40 limits it gives the cell's false-reject probability p (the normal
+  tail above zero shift) and p^64, the expected fraction of 64-cell partitions left on VDDL. The standby
+  columns are the model's cell standby of the 256 cells at 125 C (``make model-runs``, headers left out)
+  with that fraction on VDDL (VDD - 0.2 V) and the rest on VDDH, and its power with each rail's current
+  at its own voltage. Schematic, 2026-12-26, about 1,100 to 1,350 s of CPU a corner.
+
+  ======  ======  =====  =========  ==========  ============  =======  ======  =========  =========  =============  =============
+  corner  VDD     temp   mean (mV)  sigma (mV)  nominal (mV)  p        p^64    VDDL (uA)  VDDH (uA)  expected (uA)  expected (uW)
+  ======  ======  =====  =========  ==========  ============  =======  ======  =========  =========  =============  =============
+  tt      1.20 V  27 C   -276.5     29.1        -271.6        1.2e-21  1.0000  0.294      0.331      0.294          0.294
+  ss      1.08 V  -40 C  -346.1     34.1        -340.6        1.7e-24  1.0000  0.032      0.037      0.032          0.028
+  ff      1.32 V  125 C  -153.5     26.1        -147.6        2.1e-09  1.0000  1.572      1.748      1.572          1.761
+  sf      1.08 V  -40 C  -342.6     33.6        -337.4        1.0e-24  1.0000  0.144      0.160      0.144          0.127
+  fs      1.08 V  125 C  -133.6     29.5        -128.6        3.0e-06  0.9998  0.562      0.637      0.562          0.495
+  ======  ======  =====  =========  ==========  ============  =======  ======  =========  =========  =============  =============
+
+  The worst corner is fs at 125 C, where the margin read is harshest for a fast nMOS: 2 partitions in
+  10,000 go to VDDH for nothing, which moves the expected cell standby by less than 0.001 uA. The ss
+  and sf runs are cold, where the margin read is mildest; their nominal cells at 125 C pass up to
+  -227.3 and -222.7 mV in ``make crossing``, about 6.6 sigmas of the cold spread (an estimate, not a run
+  of its own).
+  Power at 100 MHz (0.3332 mW at tt with every partition on VDDL) is the power row's own figure, since
+  p^64 rounds to 1 at tt.
 
 Margin model
 ------------

@@ -80,10 +80,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        The crossing runs hold the margin read at one supply or temperature against a long read at the
        other. On the circuit before S4's fix and after it (the same table to 0.1 mV) 10 of 20 pairs are open: calibration at 1.32 V lets through cells
        that flip at 1.08 V (up to +23.4 mV of threshold at ss), and calibration in the cold cells that flip
-       when hot (up to +139.8 mV at ff). A read-stability drift is not closed by the margin read; it stays
-       in ``signoff/pending`` (crossing-window) after two attempts; the third waits for the margin
-       model's escape probability, and the remaining options (a harsher margin rail, recalibration once
-       the die is warm) change the architecture.
+       when hot (up to +139.8 mV at ff). That drift was closed by the third attempt, a boosted margin
+       read and an underdriven normal read (S6 below).
      - ``delay`` guard_band row (normal over margin split at least 0.45, every corner); ``make
        crossing`` (recorded, results in ``doc/design_notes.rst``).
    * - R9
@@ -191,9 +189,12 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - A cell calibrated in the cold or at 1.32 V passes the margin read and flips on a normal read when
        hot or at 1.08 V. 10 of the 20 crossing pairs are open, the worst by +139.8 mV (ff, -40 to 125 C).
      - high
-     - Later: a harder margin read (wordline on VDD during the stress, V2) with a read assist in every
-       normal read (V1), sized from the crossing table, and the over-rejection recorded (V5).
-     - Later (crossing-window in ``signoff/pending``, ``make crossing``).
+     - A harder margin read (the selected wordline on VDD through the stress, V2) and a softer normal read
+       (a 0.30 um diode underdrive of the wordline in every normal read, V1), with the normal tap moved
+       from D7 to D9. All 20 crossing pairs are below zero, the worst -15.6 mV (ff, -40 to 125 C).
+     - ``make crossing`` (schematic, table in ``doc/design_notes.rst``); ``make cold-calibration``
+       (whole macro at ff, 1.32 V, -40 C with a weak cell that flips only at 125 C);
+       ``function`` at every corner in CI (weak_cell_kept, weak_window).
    * - S7
      - Four of the 20 fixed-seed samples of ``make read-mismatch`` stopped with "timestep too small" in
        the bench's pin buffers, so the worst sense margin stood on 16 samples.
@@ -213,15 +214,22 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        VDDH would flip there, and the weak-cell window closes. The underdrive also cuts guard_band at ss
        below 0.45 at a fixed tap.
      - high
-     - Later: the assist in every normal read relative to the partition's own rail, the window searched
-       with the product's read and its width printed, and the normal tap moved.
-     - Later (crossing-window).
+     - The underdrive works in every normal read on VDDH and VDDL alike, relative to the partition's own
+       rail (58 mV under VDDL and 73 mV under VDDH at tt). The weak_cell bench and the function command's
+       window search use the product's pitram_wldrv, and the function command prints the window's width.
+       The normal tap moved to D9: guard_band 0.502 and split_normal_read 484.7 mV at ss, the worst
+       corner.
+     - weak_window row (``function`` at every corner in CI, at least 5 mV); ``delay`` at every corner
+       (guard_band, split_normal_read); ``read`` at ss on the extracted array (3.02 ns at -40 C, 3.14 ns
+       at 125 C, ``signoff sim`` with ``--at temp=-40,125``).
    * - V2
      - A wordline pulled to VDD in the stress turns the driver's output pMOS on VVDD on backwards and
        pushes over 130 uA from VDD into VDDL.
      - high
-     - Later: a boost pMOS from VDD in pitram_wldrv, with the output pMOS held off during the stress.
-     - Later (crossing-window).
+     - A 2.0 um boost pMOS from VDD in pitram_wldrv, gated by a NAND of IN and STRESS; the output pMOS on
+       VVDD takes its gate from a NAND of IN and STRESSB, so it is off through the stress.
+     - ``make boost`` (margin_read at ss and ff, schematic): the wordline 199.98 and 200.5 mV above the
+       partition rail, 4.00 and 2.86 fC back into VDDL a margin read.
    * - V3
      - Merging the runs hardly shortens CI on 8 cores, since every ngspice run has one thread and CI's
        floor is the longest single run.
@@ -244,9 +252,11 @@ means the covering part is not built yet and stands in ``signoff/pending``.
      - 40 pass or fail samples cannot give p^64: 40 of 40 passes still allow a cell failure rate of
        3/40 at 95 %.
      - medium
-     - Later: each sample's margin-read limit bisected as a threshold shift, with the mean and sigma
-       giving the false-reject probability at every corner.
-     - Later (crossing-window).
+     - Each sample's margin-read limit is bisected as a pull-down threshold shift (40 fixed-seed samples
+       a corner), and the mean and sigma give the false-reject probability and p^64.
+     - ``make over-rejection`` (schematic, table in ``doc/design_notes.rst``): limit sigma 26.1 to
+       34.1 mV, p^64 at least 0.9998 (fs, 125 C), the model's expected cell standby within 0.001 uA
+       of all partitions on VDDL.
    * - F1
      - A pull-down sized at the access width (cell ratio 1 instead of 1.67) still meets the
        specification's read SNM row: 66.9 mV at fs and 71.3 mV at ff against 60 mV (``snm_read``, 40

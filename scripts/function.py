@@ -193,6 +193,33 @@ def cost(log, wall, cpu, length_ns):
     return lines + [f"{name} = {value}" for name, value in counts.items()]
 
 
+# SHIFT FOR A COLD CALIBRATION
+
+def header_at(text, temp):
+    """A corner header with its temperature replaced."""
+    text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", text)
+    if count != 1:
+        raise FunctionError("the header must set .temp exactly once")
+    return text
+
+
+def shift_between(here, there):
+    """A shift that flips the cell on VDDL at the other temperature but not here, given the least flipping
+    shift at each. The middle of the two leaves the most room on both sides."""
+    if abs(there) >= abs(here):
+        raise FunctionError(f"no shift flips the cell at the other temperature ({there * 1e3:.1f} mV) and "
+                            f"holds it here ({here * 1e3:.1f} mV)")
+    return (here + there) / 2
+
+
+def flip_edge(simulate, sign, span=0.8, steps=10):
+    """Least shift that flips the cell on VDDL, by the window search's halvings."""
+    if simulate(0.0)[0] or not simulate(sign * span)[0]:
+        raise FunctionError("the VDDL flip is not bracketed by 0 and the search span")
+    _, flipping = weak_window.bisect(lambda dvt: simulate(dvt)[0], 0.0, sign * span, steps)
+    return flipping
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     # The default weak cell has a lowered threshold on the pull-down of its 1 side, so its read current
@@ -200,6 +227,9 @@ def main(argv=None):
     # cold at ss and sf.
     parser.add_argument("--device", choices=sorted(weak_window.DEVICES), default="XPDR")
     parser.add_argument("--sign", choices=["+", "-"], default="-")
+    # A cold calibration: the weak cell flips on a normal read at this temperature but not at the run's own,
+    # so it is left to the margin read to send its partition to VDDH.
+    parser.add_argument("--flip-temp", type=float, default=None)
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -220,7 +250,18 @@ def main(argv=None):
         window = weak_window.search_window(simulate, 1 if args.sign == "+" else -1)
         print(f"dvt_lo_mv = {window.lower * 1e3:.1f}")
         print(f"dvt_hi_mv = {window.upper * 1e3:.1f}")
-        print(f"dvt_mv = {window.middle * 1e3:.1f}")
+        print(f"window_mv = {window.width * 1e3:.1f}")
+        dvt = window.middle
+        if args.flip_temp is not None:
+            other = folder / f"flip_at_{args.flip_temp:g}"
+            other.mkdir(exist_ok=True)
+            header = other / "header.spice"
+            header.write_text(header_at(Path(args.header).read_text(), args.flip_temp))
+            there = flip_edge(weak_window.Simulator(header, args.netlist, other, weak_window.DEVICES[args.device]),
+                              1 if args.sign == "+" else -1)
+            dvt = shift_between(window.vddl_end, there)
+            print(f"dvt_flip_there_mv = {there * 1e3:.1f}")
+        print(f"dvt_mv = {dvt * 1e3:.1f}")
 
         if not ENGINE.exists():
             raise FunctionError(f"{ENGINE.relative_to(ROOT)} is missing: run make first")
@@ -231,7 +272,7 @@ def main(argv=None):
         netlist_text = Path(args.netlist).read_text()
         drawn = array_block(netlist_text) is not None
         text = deck_text(DECK.read_text(), Path(args.header).resolve(), Path(args.netlist).resolve(),
-                         levels_text(link.name, drawn), weak_device(netlist_text, args.device), window.middle,
+                         levels_text(link.name, drawn), weak_device(netlist_text, args.device), dvt,
                          drawn)
         if args.tight is not None:
             text, count = TIGHT.subn(f".param tight = {args.tight:g}", text)

@@ -30,6 +30,10 @@ class Window:
         return max(self.vddl_end, self.vddh_end)
 
     @property
+    def width(self):
+        return self.upper - self.lower
+
+    @property
     def middle(self):
         return (self.vddl_end + self.vddh_end) / 2
 
@@ -165,6 +169,7 @@ def main(argv=None):
     print(f"dvt_lo_mv = {window.lower * 1e3:.1f}")
     print(f"dvt_hi_mv = {window.upper * 1e3:.1f}")
     print(f"dvt_mv = {window.middle * 1e3:.1f}")
+    print(f"window_mv = {window.width * 1e3:.1f}")
     return 0
 
 

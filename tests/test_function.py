@@ -249,3 +249,34 @@ def test_cost_per_simulated_ns():
 def test_cost_without_rusage_fails():
     with pytest.raises(function.FunctionError):
         function.cost(RUSAGE.replace("Rejected timepoints = 1397\n", ""), 10.0, 10.0, 1285.0)
+
+
+def test_header_at_replaces_the_one_temperature():
+    text = ".lib x mos_ff\n.temp 125\n.param vdd=1.32\n"
+    assert function.header_at(text, -40) == ".lib x mos_ff\n.temp -40\n.param vdd=1.32\n"
+
+
+def test_header_at_needs_one_temperature():
+    with pytest.raises(function.FunctionError):
+        function.header_at(".lib x mos_ff\n", -40)
+    with pytest.raises(function.FunctionError):
+        function.header_at(".temp 27\n.temp 125\n", -40)
+
+
+def test_shift_between_takes_the_middle():
+    assert function.shift_between(-0.434, -0.296) == pytest.approx(-0.365)
+
+
+def test_shift_between_refuses_a_deeper_flip_there():
+    with pytest.raises(function.FunctionError):
+        function.shift_between(-0.296, -0.434)
+
+
+def test_flip_edge_finds_the_least_flipping_shift():
+    edge = function.flip_edge(lambda dvt: (dvt < -0.3, False), -1)
+    assert -0.3 - 0.8 / 2 ** 10 <= edge < -0.3
+
+
+def test_flip_edge_needs_a_bracket():
+    with pytest.raises(function.FunctionError):
+        function.flip_edge(lambda dvt: (False, False), -1)

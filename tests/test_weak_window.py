@@ -27,12 +27,14 @@ def test_window_ends_within_resolution():
     assert window.vddl_end >= 0.445
     assert window.vddh_end < 0.527
     assert window.middle == pytest.approx(0.486, abs=resolution)
+    assert window.width == pytest.approx(0.082, abs=2 * resolution)
 
 
 def test_negative_sign():
     window = weak_window.search_window(stub(0.434, 0.471, sign=-1), sign=-1)
     assert window.vddl_end == pytest.approx(-0.434, abs=1e-3)
     assert window.vddh_end == pytest.approx(-0.471, abs=1e-3)
+    assert window.width == pytest.approx(0.037, abs=2e-3)
     assert window.lower == window.vddh_end
     assert window.upper == window.vddl_end
 

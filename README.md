@@ -58,10 +58,13 @@ The integrator's view (pins, timing, hand-off, every row with its figures, the m
 After RST_N is released the engine writes the checkerboard's inverse into every partition at once on
 VDDH, moves every partition to VDDL, and then tests one partition at a time: checkerboard and inverse are
 written and each word is read back with GUARD = 1. In a margin read the wordline opens about 0.9 ns (at tt)
-before precharge is released, so the cell is read-stressed with its bitlines held at VDD, and the sense
-amplifier is then strobed from the short tap with a designed offset against the expected bit (106 mV at
-ss, 135 mV at tt, 172 mV at ff). Because the margin read integrates about twice the split of a normal
-read, a cell that just passes it still splits at least 48 mV, six offset sigmas, at the normal tap. A
+before precharge is released and is driven to VDD rather than to the partition's rail, 0.2 V above VDDL,
+so the cell is read-stressed harder than in any normal read, with its bitlines held at VDD. The sense
+amplifier is then strobed from the short tap with a designed offset against the expected bit (50.75 mV at
+ss to 145.25 mV at ff). Every normal read underdrives its wordline below the partition's own rail (at tt
+58 mV under VDDL and 73 mV under VDDH), and is strobed from the normal tap, where it integrates at least
+0.45 of a margin read's split (guard_band). A cell that passes calibration at any supply and temperature
+of the range therefore holds on a normal read at any other (`make crossing`, below). A
 partition with any failing bit moves to VDDH and gets its last pattern rewritten there. CAL_DONE then
 rises, the engine's clock is gated off until the next reset, and the pins own the array. The engine
 compares a read's word at the second clock edge after it issued the read.
@@ -78,9 +81,10 @@ prints it (`logic`, RTL with a behavioural array):
 Accesses at the pins before CAL_DONE rises are ignored, and Q keeps the last word that the engine read
 until the first read from the pins. A system must therefore wait for CAL_DONE rather than count cycles.
 
-The margin read does not yet cover a read-stability drift between conditions: a cell calibrated in the
-cold or at 1.32 V can pass and then flip on a read when hot or at 1.08 V (`make crossing`, listed as
-crossing-window in `signoff/pending`).
+Calibration runs once, at the supply and temperature of the reset, and holds for the whole range: in
+`make crossing` (schematic) a cell that passes the margin read at one condition holds on a long read at
+every other one tried, by at least 15.6 mV of pull-down threshold (ff, calibrated at -40 C and used at
+125 C), in 20 of 20 pairs of 1.08 to 1.32 V and -40 to 125 C. The table is in `doc/design_notes.rst`.
 
 ## Results
 
@@ -90,9 +94,8 @@ benches simulate the drawn array's capacitance-only extraction with the peripher
 marked "extracted array" below. The run that made each figure is named beside it, as `signoff sim
 signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 7f02eb9
 (5,016 s on 8 cores). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run
-ended SIGNOFF PASS for the macro and for the drawn array. Two items of our own stay open in
-`signoff/pending`, which no signoff row judges: the guard band across supply and temperature
-(crossing-window) and the run-time bar.
+ended SIGNOFF PASS for the macro and for the drawn array. One item of our own stays open in
+`signoff/pending`, which no signoff row judges: the run-time bar.
 
 The function bench is one whole-macro run a corner. It finds the corner's weak-cell window, plants the
 window's middle in the cell at row 6, column 4, and runs reset, calibration, 16 reads of the last
@@ -139,7 +142,8 @@ high, and the `sa_full_split` bench holds it to reading a full split right in 40
 (a planted fault with the fixed branch must fail it). The designed offset is lower than before (50.75 mV
 at ss to 145.25 mV at ff). With the branch gates low in normal reads and the stress delay running only in
 margin reads, the power row is met (fourth attempt, `doc/design_notes.rst`). The guard band across
-conditions is open (crossing-window in `signoff/pending`).
+conditions is closed by a boosted margin read and an underdriven normal read (third attempt,
+`doc/design_notes.rst`).
 
 ![Partition rails and CAL_DONE in the function bench at tt](doc/calibration.png)
 

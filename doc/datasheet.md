@@ -142,8 +142,9 @@ schematic.
 After RST_N is released the engine writes the inverse checkerboard into every partition at once on VDDH,
 moves every partition to VDDL, and tests one partition at a time. It writes the checkerboard and its
 inverse and reads each word back as a margin read (GUARD = 1). In a margin read the wordline opens about
-0.9 ns (tt) before precharge is released, so the cell is read-stressed with its bitlines at VDD, and the
-sense amplifier is strobed early from the short tap with a designed offset against the expected bit. A
+0.9 ns (tt) before precharge is released and is driven to VDD, 0.2 V above a VDDL partition's rail, so the
+cell is read-stressed harder than in any normal read with its bitlines at VDD, and the sense amplifier is
+strobed early from the short tap with a designed offset against the expected bit. A
 partition with any failing bit moves to VDDH and gets its last pattern rewritten there. CAL_DONE then
 rises and the engine's clock is gated off until the next reset.
 
@@ -157,9 +158,28 @@ It is made by `make plots` (`doc/plot_calibration.py`) from the raw file of `mak
 commit 8b48188. In the clean-clone `.ci/run` of commit 7f02eb9 the same run took 78 cycles at all five
 corners, put partition 1 alone on VDDH, and read every word right afterwards.
 
-A cell that passes calibration at one supply or temperature can still flip on a normal read at another,
-because the margin read's stress does not yet cover the drift of read stability across the range (see
-Open items).
+### Guard band across supply and temperature
+
+Calibration runs once, at the supply and temperature of the reset, and its decision holds over the whole
+range. Every normal read underdrives its wordline below the partition's own rail (at tt 58 mV under VDDL
+and 73 mV under VDDH, `weak_cell` bench), while the margin read boosts it to VDD, so the margin read is
+the harder read at any pair of conditions. All figures below are from the schematic.
+
+- Crossing (`make crossing`): the deepest pull-down threshold shift that passes the margin read at one
+  condition, minus the shallowest that flips a long read at another, for 20 pairs over 1.08 to 1.32 V and
+  -40 to 125 C at the five corners. Every pair is below zero; the closest is -15.6 mV (ff, calibrated at
+  1.32 V and -40 C, used at 125 C), and every other pair is below -29 mV. The table is in
+  `doc/design_notes.rst`.
+- Boost (`make boost`, margin_read bench): the selected wordline reaches 1.080 V at ss and 1.320 V at ff
+  during the stress, 200 mV above the partition rail, and a margin read pushes 4.00 fC (ss) and 2.86 fC
+  (ff) back into VDDL through its driver.
+- Over-rejection (`make over-rejection`, 40 fixed-seed mismatch samples a corner): a nominal cell is
+  rejected with probability at most 3.0e-6 (fs, 1.08 V, 125 C), so at least 99.98 % of partitions stay on
+  VDDL, and the model's expected cell standby moves by less than 0.001 uA. At the other corners the
+  probability is 2.1e-9 (ff, 125 C) or below 1e-20. Table in `doc/design_notes.rst`.
+- What it costs: the underdrive and the later normal tap (D9) slow a read; at ss on the extracted array
+  the read bench gives 3.02 ns at -40 C and 3.14 ns at 125 C (`signoff sim ... read --corner ss --at
+  temp=-40,125`). Power at tt rose from 0.328 to 0.333 mW (power bench).
 
 ## Margin model
 
@@ -247,13 +267,6 @@ the power and standby benches with CAL_DONE set. Its share of the rows is printe
 
 ## Open items
 
-- The guard band across conditions. Calibration runs once, at the supply and temperature of the reset. A
-  cell whose read stability drifts across the range can pass calibration cold or at 1.32 V and flip on a
-  normal read hot or at 1.08 V. `make crossing` (schematic) leaves 10 of 20 calibration-to-use pairs
-  open, worst by +139.8 mV of pull-down threshold (ff, calibrated at -40 C and used at 125 C). Every pair
-  from hot to cold and from 1.08 to 1.32 V is closed, each taken alone. Until the guard band is closed, a
-  system should therefore calibrate (pulse RST_N) once the die is as hot and its supply as low as it
-  will be in use. Calibration rewrites every word.
 - The run-time bar. A whole-macro run costs 2.81 to 3.22 s of CPU per simulated ns against our bar of
   1.5 s, so CI takes about 84 minutes.
 - Not characterised: pin setup and hold, Q's drive and load range, and power outside 100 MHz at tt. No
