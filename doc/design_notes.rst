@@ -526,6 +526,13 @@ Guard band (S6, V1, V2, V5)
 - **What the assist costs in power.** The diode conducts while a read's wordline is up. The power bench
   at tt gives 0.3332 mW (at most 0.35 mW; schematic levels, extracted array) against 0.328 mW before the
   guard band (clean-clone ``.ci/run`` of commit 7f02eb9).
+- **Calibrated cold, used hot.** ``make cold-calibration`` runs the function command at ff, 1.32 V and
+  -40 C (whole macro, extracted array, 2026-12-26) with the weak cell's pull-down shifted by -364.5 mV,
+  midway between where it starts to flip on a normal read on VDDL at -40 C (-434.4 mV) and at 125 C
+  (-294.5 mV), so it holds in the cold run itself and would flip once the die is hot. The margin read
+  rejects it: partition 1 ends on VDDH (VVDD1 at 1,320 mV, the others at 1,120 mV), calibration takes
+  78 cycles, and every read after CAL_DONE is right, the weak cell's bit included (rail_errors,
+  read_errors, bit_errors and weak_bit_errors all 0). The run took 4,019 s of CPU (3.13 s a simulated ns).
 - **Over-rejection (V5).** A harder margin read also rejects nominal cells whose mismatch is unlucky, and
   each such cell sends its partition to VDDH for nothing. ``make over-rejection`` bisects, for 40
   fixed-seed mismatch samples of a nominal cell at each locked corner and its own supply and

@@ -193,7 +193,8 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        (a 0.30 um diode underdrive of the wordline in every normal read, V1), with the normal tap moved
        from D7 to D9. All 20 crossing pairs are below zero, the worst -15.6 mV (ff, -40 to 125 C).
      - ``make crossing`` (schematic, table in ``doc/design_notes.rst``); ``make cold-calibration``
-       (whole macro at ff, 1.32 V, -40 C with a weak cell that flips only at 125 C);
+       (whole macro at ff, 1.32 V, -40 C, extracted array, with a weak cell that flips on a normal read
+       at 125 C but not at -40 C: its partition ends on VDDH, 78 cycles, every read right);
        ``function`` at every corner in CI (weak_cell_kept, weak_window).
    * - S7
      - Four of the 20 fixed-seed samples of ``make read-mismatch`` stopped with "timestep too small" in

@@ -92,8 +92,8 @@ Figures come from ngspice 45 with the kit's PSP models. The bitcell, column and 
 schematics (with the kit's junction areas and estimated wire loads). The read, standby, power and function
 benches simulate the drawn array's capacitance-only extraction with the periphery as schematic, and are
 marked "extracted array" below. The run that made each figure is named beside it, as `signoff sim
-signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 7f02eb9
-(5,016 s on 8 cores). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run
+signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit c40a864
+(5,004 s on 8 cores). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run
 ended SIGNOFF PASS for the macro and for the drawn array. One item of our own stays open in
 `signoff/pending`, which no signoff row judges: the run-time bar.
 
@@ -108,22 +108,22 @@ calibration pattern, 16 writes of address-unique words and 16 reads.
 | partitions on the wrong rail (function.rail_errors) | 0 | 0 (VVDD1 at 1199.9 mV, the others at 1000.0 mV) | 0 at all five | `function` (extracted array) |
 | words wrong right after calibration (function.read_errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
 | weak cell's bit after the last read of its word differs from the written 0 (function.weak_bit_errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
-| weak-cell window, middle shift of the pull-down threshold (function.dvt_mv) | | -423.4 to -397.7 mV, -410.5 mV | 17.2 mV wide at ff (-273.4 to -256.2 mV) | `function` (schematic bitcell) |
-| read access in the function bench, clock to Q (function.t_access_ns) | | 1.78 ns | 2.77 ns (ss); 1.40 ns at ff | `function` (extracted array) |
-| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 2.92 ns (ss, 125 C); 2.85 ns at -40 C | `read --corner ss` (extracted array) |
+| weak-cell window, middle shift of the pull-down threshold (function.dvt_mv, function.window_mv) | project row, at least 5 mV wide | -460.2 to -431.2 mV, -445.7 mV | 18.0 mV wide at ff (-312.5 to -294.5 mV) | `function` (schematic bitcell) |
+| read access in the function bench, clock to Q (function.t_access_ns) | | 1.90 ns | 2.93 ns (ss); 1.52 ns at ff | `function` (extracted array) |
+| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.14 ns (ss, 125 C); 3.02 ns at -40 C | `read --corner ss` (extracted array) |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` (schematic) |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` (schematic) |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` (schematic) |
-| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 15.8 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array, routed engine) |
-| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.328 mW, of which 2.8 uW the routed engine | | `power --corner tt` (extracted array, routed engine) |
-| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 871.3 mV | 492.6 mV (ss) | `delay` (schematic) |
-| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.887 | 0.738 (ss) | `delay` (schematic) |
+| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 16.3 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array, routed engine) |
+| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.333 mW, of which 2.6 uW the routed engine | | `power --corner tt` (extracted array, routed engine) |
+| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 874.4 mV | 484.7 mV (ss) | `delay` (schematic) |
+| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.783 | 0.502 (ss) | `delay` (schematic) |
 | extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` (schematic) |
-| margin-read split (delay.split_guard_mv) | goal above the margin offset | 982.4 mV | 642.8 mV (sf) | `delay` (schematic) |
+| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1117.3 mV | 925.0 mV (sf) | `delay` (schematic) |
 | designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` (schematic) |
 | sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` (schematic) |
 | margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (schematic; tt in CI; the other four corners as `signoff sim` on commit d9783c3, the same circuit) |
-| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1034.7 ps (ss, -40 C, nominal); 870.1 ps worst of 39 mismatch runs (ss, 125 C, sample 9) | `read --corner ss`; `signoff sim signoff/pitram.toml read --corner ss --samples 20 --at temp=-40,125`, as `make read-mismatch` (extracted array, sample 14 at -40 C stopped, see `doc/design_notes.rst`) |
+| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1024.7 ps (ss, -40 C, nominal); before the guard band 870.1 ps worst of 39 mismatch runs (ss, 125 C, sample 9) | `read --corner ss`; `signoff sim signoff/pitram.toml read --corner ss --samples 20 --at temp=-40,125`, as `make read-mismatch` (extracted array, sample 14 at -40 C stopped, see `doc/design_notes.rst`) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` (RTL in Icarus) |
 | margin model against the transistors, mean read SNM at the held-out 0.88 V (model.read_snm_err_mv) | at most 10 mV | 0.27 mV | 1.19 mV (ss) | `model` (model fitted to schematic sweeps) |
 | model's read SNM at 0.88 V, mean - 3 sigma (model.read_snm_3sigma_mv) | project row, at least 70 mV | 145.4 mV | 94.8 mV (fs) | `model` (model fitted to schematic sweeps) |
@@ -228,20 +228,21 @@ and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make
 The function bench is the costly unit, one whole-macro transient of 1,285 ns a corner on one ngspice
 thread, and signoff runs one job a core, so the five runs start together and the rest of CI fits beside
 them. The function command prints its own wall and CPU seconds, the CPU per simulated ns and ngspice's
-counts from `rusage all`. From the clean-clone `.ci/run` of commit 7f02eb9 (8 cores):
+counts from `rusage all`. From the clean-clone `.ci/run` of commit c40a864 (8 cores):
 
 | corner | wall | CPU | CPU a simulated ns | accepted / rejected points | Newton iterations |
 |---|---|---|---|---|---|
-| tt | 4,012 s | 4,009 s | 3.12 s | 30,406 / 10,586 | 155,398 |
-| ss | 4,138 s | 4,134 s | 3.22 s | 30,191 / 10,926 | 159,646 |
-| ff | 3,888 s | 3,884 s | 3.02 s | 30,605 / 10,200 | 150,717 |
-| sf | 3,998 s | 3,992 s | 3.11 s | 29,851 / 10,269 | 155,108 |
-| fs | 3,623 s | 3,617 s | 2.81 s | 27,568 / 9,422 | 141,403 |
+| tt | 3,980 s | 3,930 s | 3.06 s | 30,507 / 10,989 | 157,441 |
+| ss | 4,139 s | 4,081 s | 3.18 s | 30,428 / 11,255 | 162,562 |
+| ff | 3,871 s | 3,819 s | 2.97 s | 30,826 / 10,477 | 152,537 |
+| sf | 3,995 s | 3,942 s | 3.07 s | 30,151 / 10,821 | 158,378 |
+| fs | 3,658 s | 3,606 s | 2.81 s | 27,830 / 9,450 | 142,796 |
 
-The five runs took 19,636 s of CPU. The whole `.ci/run` took 5,016 s and 26,063 s of CPU: about 4
-minutes of set-up (the engine's flow takes 71 s), the ss run, then the planted faults that signoff runs
-after the rows side by side (767 s, set by the model bench under the cell-ratio fault, which took about
-as long as five model runs one after another) and the drawn array's configuration. The model bench takes about 152 s of CPU a corner beside the function runs.
+The five runs took 19,378 s of CPU. The whole `.ci/run` took 5,004 s and 25,553 s of CPU: set-up, the ss
+run, then the planted faults that signoff runs after the rows side by side (751 s) and the drawn array's
+configuration. The model bench takes about 152 s of CPU a corner beside the function runs. The
+clean-clone `.ci/run` of commit 7f02eb9, before the guard band, took 5,016 s and 26,063 s of CPU, its
+function runs 2.81 to 3.22 s of CPU a simulated ns.
 The clean-clone `.ci/run` of commit 9be5071, before the model and the flow, took 4,736 s with the same
 solver counts, 2.91 to 3.30 s of CPU a simulated ns, and a solver probe beside it.
 
