@@ -39,6 +39,10 @@ class Edge:
     good: float  # largest shift seen to pass (margin read) or hold (long read)
     bad: float   # smallest shift seen to fail or flip
 
+    @property
+    def limit(self):
+        return (self.good + self.bad) / 2
+
 
 def search_edge(fails, span, steps, sign=SIGN):
     """Edge between shifts that pass and shifts that fail, by a fixed count of halvings.
@@ -71,11 +75,7 @@ def ngspice_failed(log):
 
 def margin_deck(template, header, netlist, dvt):
     """The margin-read bench with signoff's header and netlist in place of its own includes."""
-    lines = template.splitlines()
-    body = [line for line in lines[1:]
-            if not re.match(r"\s*\.include\s", line, re.I) and not re.match(r"\s*\.end\s*$", line, re.I)]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body,
-                      f".param dvt = {dvt:.6g}", ".end", ""])
+    return weak_window.with_includes(template, header, netlist, [f".param dvt = {dvt:.6g}"])
 
 
 class MarginRead:

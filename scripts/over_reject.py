@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 import crossing  # noqa: E402
 import margin_sweep  # noqa: E402
+import weak_window  # noqa: E402
 
 FULL_DECK = ROOT / "benches" / "margin_read.sp"
 LIMIT_DECK = ROOT / "benches" / "margin_limit.sp"
@@ -43,16 +44,6 @@ class OverRejectError(Exception):
 
 # BISECTION
 
-@dataclass
-class Edge:
-    good: float  # largest shift in magnitude seen to pass
-    bad: float   # smallest shift in magnitude seen to fail
-
-    @property
-    def limit(self):
-        return (self.good + self.bad) / 2
-
-
 def search(fails, near, far, halvings):
     """Bracket of the limit between a passing near end and a failing far end, by a fixed count of halvings.
 
@@ -62,14 +53,7 @@ def search(fails, near, far, halvings):
         raise OverRejectError(f"fails at the near end ({near * 1e3:.2f} mV)")
     if not fails(far):
         raise OverRejectError(f"passes at the far end ({far * 1e3:.2f} mV)")
-    good, bad = near, far
-    for _ in range(halvings):
-        middle = (good + bad) / 2
-        if fails(middle):
-            bad = middle
-        else:
-            good = middle
-    return Edge(good, bad)
+    return crossing.Edge(*weak_window.bisect(fails, near, far, halvings))
 
 
 @dataclass
@@ -239,18 +223,15 @@ def check_edges(edges):
 
 def limit_deck(template, header, netlist, params):
     """The reduced bench with signoff's header and netlist, and its parameters set last."""
-    lines = template.splitlines()
-    body = [line for line in lines[1:]
-            if not re.match(r"\s*\.include\s", line, re.I) and not re.match(r"\s*\.end\s*$", line, re.I)]
-    settings = [f".param {name} = {value:.10g}" for name, value in params.items()]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *settings, ".end", ""])
+    return weak_window.with_includes(template, header, netlist,
+                                     [f".param {name} = {value:.10g}" for name, value in params.items()])
 
 
 @dataclass
 class Sample:
     seed: int | None
     sampled: float  # the cell's own delvto on XPDR
-    edge: Edge
+    edge: crossing.Edge
 
 
 class LimitSearch:

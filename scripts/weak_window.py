@@ -93,20 +93,19 @@ def search_window(evaluate, sign=1, span=0.8, steps=10):
 
 # SIMULATION
 
-def deck_text(template, header, netlist, dvt, weak_right):
-    """The weak-cell bench with signoff's header and netlist in place of its own includes."""
+def with_includes(template, header, netlist, settings):
+    """A bench with signoff's header and netlist in place of its own includes, and the given lines last."""
     lines = template.splitlines()
     body = [line for line in lines[1:]
             if not re.match(r"\s*\.include\s", line, re.I)
             and not re.match(r"\s*\.end\s*$", line, re.I)]
-    return "\n".join(
-        [lines[0],
-         f".include {header}",
-         f".include {netlist}",
-         *body,
-         f".param dvt = {dvt:.6g}",
-         f".param weak_right = {weak_right}",
-         ".end", ""])
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *settings, ".end", ""])
+
+
+def deck_text(template, header, netlist, dvt, weak_right):
+    """The weak-cell bench with signoff's header and netlist in place of its own includes."""
+    return with_includes(template, header, netlist,
+                         [f".param dvt = {dvt:.6g}", f".param weak_right = {weak_right}"])
 
 
 def read_flag(log, name):
