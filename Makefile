@@ -9,7 +9,8 @@ ENGINE := build/rtl/pitram_cal.vvp
 GATES := build/rtl/pitram_cal_gates.sp
 RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
 PACKAGES := build/python-packages.stamp
-GDS := build/layout/pitram_array.gds
+LEAVES := pitram_precharge pitram_writedrv pitram_sa pitram_dout
+GDS := build/layout/pitram_array.gds $(addprefix build/layout/,$(addsuffix .gds,$(LEAVES)))
 FLOW_NETLIST := build/flow/pitram_cal_routed.sp
 FLOW_SOURCES := rtl/pitram_cal.sv rtl/pitram_cal_clock_gate_sg13g2.v $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh) flow/routed_netlist.py
 
@@ -22,8 +23,8 @@ all: setup
 	$(SIGNOFF) sim signoff/pitram.toml function --corner tt --out build/typical
 
 # SET-UP
-# The Python packages, the engine for d_cosim and its gates, the routed engine and the drawn array.
-# signoff extracts the array when a bench needs it.
+# The Python packages, the engine for d_cosim and its gates, the routed engine, and the drawn array and
+# column leaves. signoff extracts them when a bench needs them.
 setup: $(PACKAGES) engine flow $(GDS)
 
 $(PACKAGES): requirements.txt
@@ -51,12 +52,17 @@ flow: $(FLOW_NETLIST)
 $(FLOW_NETLIST): $(FLOW_SOURCES) $(GATES)
 	bash flow/run.sh
 
-# DRAWN ARRAY
+# DRAWN ARRAY AND COLUMN LEAVES
 layout: $(PACKAGES)
 	$(PYTHON) layout/pitram_array.py
 	$(PYTHON) layout/rules.py
+	@for leaf in $(LEAVES); do \
+		echo "$(PYTHON) layout/$$leaf.py"; \
+		$(PYTHON) layout/$$leaf.py || exit 1; \
+		$(PYTHON) layout/rules.py build/layout/$$leaf.gds --cell $$leaf || exit 1; \
+	done
 
-$(GDS): layout/pitram_array.py layout/rules.py $(PACKAGES)
+$(GDS) &: layout/pitram_array.py $(addprefix layout/,$(addsuffix .py,$(LEAVES))) layout/rules.py $(PACKAGES)
 	$(MAKE) layout
 
 # GENERATED SOURCES
@@ -119,6 +125,7 @@ plots: $(PACKAGES)
 	$(PYTHON) doc/plot_access.py $(addprefix build/recorded/access-temperature/,$(ACCESS_CORNERS)) \
 		--title "read bench, extracted array, VDD of each corner, partition on VDDL (make access-temperature)"
 	$(PYTHON) doc/plot_model.py $(MODEL_RUNS) --corner tt --name "$(RUN_NAME)"
+	$(PYTHON) layout/plot_layout.py --columns --out doc/layout.png --dpi 100
 
 datasheet: $(PACKAGES)
 	$(PYTHON) doc/datasheet_rows.py build/signoff/pitram/spec/values.csv --update doc/datasheet.md \
@@ -193,11 +200,11 @@ build/crossing/runs/%.log:
 		--at vdd=$(word 2,$(subst _, ,$*)) --at temp=$(word 3,$(subst _, ,$*)) \
 		--out build/crossing/runs/$* > $@ 2>&1
 
-# V5: over-rejection of nominal cells. At each corner 40 fixed-seed mismatch samples of a nominal cell get
+# V5: over-rejection of nominal cells. At each corner 80 fixed-seed mismatch samples of a nominal cell get
 # their margin-read limit bisected as a pull-down threshold shift (a reduced deck with the control edges of
-# the full margin read), then the mean, sigma, false-reject probability of one cell and the fraction of
-# 64-cell partitions left on VDDL. The table adds the model's cell standby for that fraction, from
-# make model-runs. About 1,350 s of CPU a corner (tt), nine minutes on three cores.
+# the full margin read), then the mean, sigma with its 95 % interval, the false-reject probability of one
+# cell at the interval's upper end and the fraction of 64-cell partitions left on VDDL. The table adds the
+# model's cell standby for that fraction, from make model-runs. About 2,700 s of CPU a corner (tt).
 OVER_REJECT_CORNERS ?= tt ss ff sf fs
 OVER_REJECT_JOBS ?= 4
 

@@ -1,9 +1,10 @@
 .subckt pitram_delay START GUARD SAE WEND VDD VSS
 * CHAIN
-* Taps are D3 (short), D9 (normal) and D16 (write). Odd taps fall, and the select gate inverts them.
-* The normal tap sits six stages after the short one, so a normal read, with its wordline underdriven,
+* Taps are D3 (short), D11 (normal) and D16 (write). Odd taps fall, and the select gate inverts them.
+* The normal tap sits eight stages after the short one, so a normal read, with its wordline underdriven,
 * integrates more than 0.45 of the split of a boosted margin read, whose wordline is already open when
-* precharge is released. At D7 that ratio was 0.40 at ss.
+* precharge is released. At D7 that ratio was 0.40 at ss; with the 0.80 um underdrive diode it was 0.41
+* at D9 and 0.49 at D11.
 * The long first stage moves both sense taps by about 40 ps at tt, finer than one FO1 stage of 26 ps (delay_fo.csv).
 XP1 D1 START VDD VDD sg13_lv_pmos w=0.60u l=0.55u ng=1
 XN1 D1 START VSS VSS sg13_lv_nmos w=0.30u l=0.55u ng=1
@@ -15,7 +16,7 @@ XP4 D4 D3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XN4 D4 D3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XP5 D5 D4 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XN5 D5 D4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-* stages 6 to 16 at L = 0.26 um carry the normal tap (D9) and reach the write tap with fewer devices
+* stages 6 to 16 at L = 0.26 um carry the normal tap (D11) and reach the write tap with fewer devices
 XP6 D6 D5 VDD VDD sg13_lv_pmos w=0.60u l=0.26u ng=1
 XN6 D6 D5 VSS VSS sg13_lv_nmos w=0.30u l=0.26u ng=1
 XP7 D7 D6 VDD VDD sg13_lv_pmos w=0.60u l=0.26u ng=1
@@ -45,11 +46,11 @@ XNGB GUARDB GUARD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPS1 PSEL GUARD VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 XPS2 PSEL D3 VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 XPS3 SEL GUARDB PSEL VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
-XPS4 SEL D9 PSEL VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
+XPS4 SEL D11 PSEL VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
 XNS1 SEL GUARD NS1 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XNS2 NS1 D3 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XNS3 SEL GUARDB NS2 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XNS4 NS2 D9 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XNS4 NS2 D11 VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 
 * SAE GATE AND DRIVER
 * START gates SAE directly, so SAE falls two stages after START falls

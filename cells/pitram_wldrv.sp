@@ -37,7 +37,9 @@ XPBST WL BN VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1
 * In a normal read a diode-connected nMOS from the wordline to VSS fights the rail pull-up, so the
 * wordline settles below the partition's own rail on VDDH and VDDL alike. The diode's current rises with
 * the wordline, so the underdrive does not shrink on VDDH, where the pull-up is stronger.
-* Width sized from the crossing table (doc/design_notes.rst).
-XNU1 WL WL NU VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* The diode is 0.80 um so that a cell that passes the margin read at one corner of the supply and
+* temperature range holds a long read at every other (the 60-pair crossing table, doc/design_notes.rst);
+* at 0.30 um a cell calibrated at 1.32 V and -40 C could flip at 1.08 V and 125 C.
+XNU1 WL WL NU VSS sg13_lv_nmos w=0.80u l=0.13u ng=1
 XNU2 NU RDU VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
 .ends

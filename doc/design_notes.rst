@@ -485,6 +485,48 @@ table), against 0.8 to 5.5 mV before. That is more than the flip threshold's dri
 pairs: the margin read at ff, 1.32 V, -40 C rejects from -281.2 mV, and the long read at 125 C flips
 from -294.5 mV.
 
+**Attempt 4: the diagonal of the range (D1).** The table above changed supply or temperature, never
+both. With every ordered pair among the four corners of the range (1.08 and 1.32 V by -40 and 125 C, 60
+pairs), the circuit of attempt 3 let a weak cell through at tt: calibrated at 1.32 V and -40 C the margin
+read passed it up to -337.5 mV of pull-down threshold shift, and used at 1.08 V and 125 C the long read
+flipped it from -335.9 mV. Cause: the supply drift (the flip threshold about 20 mV shallower at 1.08 V)
+and the temperature drift (about 140 mV shallower at 125 C) add on the diagonal, and the 149 to 177 mV
+by which the margin read leads the long read at one condition covers the one but not their sum. The
+fix keeps the margin read and makes the normal read softer where it is weakest: the underdrive diode
+XNU1 of ``cells/pitram_wldrv.sp`` grew from 0.30 to 0.80 um, which lowers the wordline of every normal
+read further under its rail. The margin read does not see it (RDU is low through a margin read). Long-read
+flip threshold at 1.08 V and 125 C for four diode widths (``benches/weak_cell.sp`` through
+``scripts/crossing.py``'s search, 0.1 mV, schematic column):
+
+=======  ========  ========  ========  ========
+corner   0.30 um   0.60 um   0.80 um   1.00 um
+=======  ========  ========  ========  ========
+tt       -335.4    -350.4    -358.2    -364.6
+fs       -291.2    ..        -317.6    ..
+ss       -393.2    ..        -416.6    ..
+sf       -383.2    ..        -402.7    ..
+ff       -282.8    ..        -304.3    ..
+=======  ========  ========  ========  ========
+
+0.80 um moves the diagonal by 19 to 26 mV at every process, which is what the -10 mV bar needs with the
+attempt-3 windows of +2.6 to +3.9 mV; 1.00 um adds 6 mV at tt and costs more read split and power.
+
+- **Normal tap at D9 short again.** With the 0.80 um diode and the normal tap at D9, guard_band at ss fell
+  to 0.412 (at least 0.45; delay bench, schematic column), since the lower wordline integrates less split
+  by the same tap. The normal tap moved two stages to D11: guard_band 0.797 tt, 0.493 ss, 1.017 ff,
+  0.604 sf, 0.786 fs; split_normal_read 890.9, 476.5, 1,220.1, 558.3 and 785.9 mV (``signoff sim
+  signoff/pitram.toml delay`` at each corner, schematic column).
+- **Weak-cell window with the wider diode.** ``scripts/weak_window.py``'s search at the locked corners
+  (schematic column): 27.3 mV wide at tt (-484.4 to -457.0 mV), 37.5 mV at ss, 15.6 mV at ff (-336.7 to
+  -321.1 mV), 32.8 mV at sf and 28.9 mV at fs, against at least 5 mV.
+- **Crossing search brackets.** The search bisected the margin edge to 2.3 mV and the flip edge to
+  0.8 mV and took each window from the last passing shift of the margin read and the first flipping
+  shift of the long read, so a pair open by less than a bracket could read closed. It now bisects to
+  0.29 and 0.10 mV, takes each window from the first rejected and the last holding shift (the
+  unfavourable ends), and the table fails when any pair is at -10 mV or above.
+
+CROSSING60
+
 
 Guard band (S6, V1, V2, V5)
 ---------------------------
@@ -622,6 +664,51 @@ Drawn array
 - **Extracted wire loads.** The extraction gives 4.3 to 4.7 fF per bitline (the estimate was 8 fF) and
   22 to 34 fF per wordline (estimate 5 fF), since the 4.76 um cell is wider than assumed and the VVDD
   strap runs over the Metal3 wordline.
+
+Drawn column slice
+------------------
+
+- **Output latch too slow at ss.** The first drawn pitram_dout missed dout_delay at ss: Q followed OUT
+  in 0.61 ns (at most 0.4 ns; ``signoff run signoff/pitram_dout.toml``, extracted). At ss the sense
+  amplifier's output falls only to about 0.2 V, so the latch's pMOS that the falling output turns on
+  (XPS1, XPR1) set the time at 0.30 um. Both are now 1.00 um in ``cells/pitram_dout.sp``, and the
+  redrawn leaf gives 0.209, 0.372 and 0.133 ns at tt, ss and ff.
+- **Margin logic on a floating rail in the macro.** The sense amplifier's slice has two VDD rails (latch,
+  margin logic) and two VSS rails, joined by the level above. Its own configuration says so (``joined``),
+  but the macro's listed the leaf without it, so in the macro's benches the extraction named the margin
+  logic's rail ``vdd_``, a net of its own with no source. The power bench at tt gave 0.484 mW (at most
+  0.35 mW; ``signoff sim signoff/pitram.toml power --corner tt``), and the crossing, over-rejection and
+  read-mismatch runs started on it were stopped and rerun with VDD and VSS of pitram_sa joined in
+  ``signoff/pitram.toml``, whose extracted netlist has no ``vdd_``. The bank must join those rails with
+  straps.
+- **Power with the drawn sense amplifier (attempt 1, open).** With the rails joined the power bench at tt
+  still gave 0.359 mW (at most 0.35 mW). Two runs of the same bench took one thing away at a time: with
+  the sense amplifier as schematic and the other three leaves extracted, 0.341 mW; with all four leaves
+  as schematic, 0.337 mW (``signoff sim signoff/pitram.toml power --corner tt`` on copies of the
+  configuration, 2026-12-26). The 0.80 um diode, the D11 tap and the larger output-latch pMOS together
+  cost about 4 uW over the 0.333 mW of the guard-band circuit, and the drawn sense amplifier 18 uW. An
+  ngspice run of one normal read of the slice alone (tt, its extraction against its schematic) draws
+  99.4 fJ against 97.1 fJ from its own supply, so the cost is on the nets that it shares: each bitline
+  carries 4.9 fF of the slice's wiring (1.7 fF of it to the skew gate's Metal2 track beside the bitline at
+  minimum spacing), SAE 3.5 fF and DEXP 3.0 fF, across 16 slices. The macro's benches therefore take the
+  sense amplifier's schematic, and the slice stands in ``signoff/pending`` (sa-extraction-in-macro) until
+  a redrawn slice shortens the bitline's run and moves the skew tracks off it.
+- **Active step at a gate (Act.c).** In the first precharge the strip narrowed from the pull-up's 0.60 um
+  to the equaliser's 0.30 um right beside a pull-up gate, which KLayout reported under Act.c. Every gate
+  now sits on a rectangle of its own width, and the pull-up's full width runs 0.23 um past its gate.
+- **Well ties at the column edge (NW.e).** Ties drawn up to the column edge are judged in a column alone,
+  where the well ends at that edge, so DRC reported NW.e (n-well enclosure of an n-well tie, 0.24 um).
+  The ties stay 0.24 um inside the column, and the well and implant run edge to edge to merge with the
+  neighbours.
+- **Metal1 notches (M1.b).** Via and contact pads of another width than the line they sat on left notches
+  under the Metal1 spacing. Lines that meet a pad now take its width, as in the array.
+- **Bitlines kicked by the data edge.** In the first restore bench D changed while the restore was being
+  measured, and its edge kicked both bitlines by about 20 mV through the write driver. D now changes at
+  4.8 ns, after the first restore is measured.
+- **A line with no label.** The DR line on Metal4 through the output latch carries no label there, so it
+  is a floating piece of wire in that leaf's extraction, which the macro's benches simulate as well;
+  it couples only to the latch's own nets. In the assembled bank it joins the sense amplifier's DEXP
+  line above it.
 
 Calibration engine
 ------------------

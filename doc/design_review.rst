@@ -4,9 +4,13 @@ Design review
 The plan was reviewed before any design work, and a second reading of the plan against the specification
 added three cases (C1 to C3). A review of the first landed macro added S1 to S3, and the search for the third power attempt's failure added S4.
 A review of the drawn and cornered macro added S5 to S7, and a reading of the plan changed for S5 and S6
-added V1 to V5. The planted faults of the cell and the engine and the engine's flow added F1 to F3. Each finding is kept below
-with its severity, what was done and the test or run that covers it. "Pending" means the covering run exists in CI but the row is not met yet, and "later"
-means the covering part is not built yet and stands in ``signoff/pending``.
+added V1 to V5. The planted faults of the cell and the engine and the engine's flow added F1 to F3. A
+measurement of the signed-off macro at the four corners of the supply and temperature range added D1, and
+a reading of the plan beyond the specification (the drawn bank, sleep with retention) added W1 to W5. Each
+finding is kept below with its severity, what was done and the test or run that covers it. "Pending"
+means the covering run exists in CI but the row is not met yet, "later" means the covering part is not
+built yet and stands in ``signoff/pending``, and "planned" means the covering part lies beyond the
+specification, is not built yet, and has its fix in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -284,3 +288,60 @@ means the covering part is not built yet and stands in ``signoff/pending``.
        slack of both corners, written by the flow after the final extraction.
      - ``flow`` (flow_setup, flow_hold, flow_violations): 2.64 ns setup (slow), 0.077 ns hold (fast),
        no DRC marker, in ``make flow``.
+   * - D1
+     - A weak cell escapes on the diagonal of the range: at tt, calibrated at 1.32 V and -40 C, the
+       margin read passes it up to -337.5 mV of pull-down threshold shift, and used at 1.08 V and 125 C
+       the long read flips it from -335.9 mV. The crossing table changed one variable at a time and
+       missed it.
+     - high
+     - ``make crossing`` runs every ordered pair among the four corners of the range (60 pairs), takes
+       each window from the unfavourable ends of its brackets, and fails at -10 mV or above. The
+       underdrive diode grew from 0.30 to 0.80 um and the normal tap moved from D9 to D11. CROSSWORST
+     - ``make crossing`` (table in ``doc/design_notes.rst``, attempt 4); ``delay`` at every corner in CI
+       (guard_band, split_normal_read); ``function`` at every corner in CI (weak_window);
+       ``make over-rejection`` and ``make boost``.
+   * - W1
+     - With the row slice's gates on a switched rail in sleep, each wordline driver's output pMOS on VVDD
+       turns on as its gate falls with that rail (about 100 uA a row at ff), and a boost on VDD reopens
+       the V2 path into VDDL.
+     - high
+     - Planned: each row's inverter and gate NANDs stay on the always-on VDD with STR and STRB forced low
+       in sleep, so the output nMOS holds the wordline; the decoder's outputs on the switched rail are a
+       firm 0. The row slice is to keep those devices on a VDD net of their own.
+     - planned: the row slice and sleep are not built yet.
+   * - W2
+     - A Q keeper on VDD powers the periphery through pitram_dout's output pMOS and holds the switched
+       rail up, or, made weaker, loses the bit; at wake the SR latch comes up random.
+     - high
+     - Planned: 16 always-on Q latches, closed from sleep entry until the first read after wake; no
+       always-on device holds a node that a switched device drives.
+     - planned: sleep is not built yet.
+   * - W3
+     - Nothing always-on holds the sleep state or resets the switched flops: a SLEEP flop on the switched
+       rail loses its state, pitram_ctrl's flops wake unreset and may fire a write, and a write sampled
+       with SLEEP is lost.
+     - high
+     - Planned: an always-on sleep flop with its own clock buffer, a power-good hold that keeps
+       pitram_ctrl's access flops and the engine in reset until their rails are up across one clock
+       edge, and SLEEP taken only at an edge with CE low.
+     - planned: sleep is not built yet.
+   * - W4
+     - The diagonal bar was unmet (D1) while the plan marked the guard band done and would have drawn the
+       row slice around devices that must then change.
+     - high
+     - The guard band was reopened and closed before any periphery was drawn (attempt 4 in
+       ``doc/design_notes.rst``), with guard_band, split_normal_read, the weak-cell window, power, read
+       access and the false-reject probability rerun on the changed circuit; the column slice was drawn
+       after it.
+     - As D1; ``power`` and ``read`` in CI; ``make read-mismatch``.
+   * - W5
+     - In a 100 ns sleep only leakage discharges the switched rail, so retention and current rows would
+       test a periphery that is still powered; and a bank listed only in a configuration of kind models
+       gets no DRC or LVS.
+     - medium
+     - Planned: an always-on nMOS discharges the switched rail in sleep, and the sleep bench fails unless
+       that rail reads below 0.1 V before the current is taken; the bank gets its own configuration of
+       kind analog. Each drawn column leaf already has its own configuration of kind analog with DRC,
+       LVS and one row (``signoff/pitram_precharge.toml``, ``pitram_writedrv.toml``, ``pitram_sa.toml``,
+       ``pitram_dout.toml``).
+     - planned for sleep and the bank; the leaves' configurations run in CI.

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Plots a drawn PITRAM layout as a PNG."""
+"""Plots a drawn PITRAM layout as a PNG: one cell, or the array with its column periphery."""
 
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
@@ -26,12 +27,39 @@ STYLE = [
 ]
 
 
-def plot(gds, png, top, window=None, dpi=110):
-    library = gdstk.read_gds(str(gds))
-    cells = {cell.name: cell for cell in library.cells}
-    if top not in cells:
-        raise SystemExit(f"{gds} holds no cell {top}")
-    cell = cells[top].copy(top + "_flat").flatten()
+# The column leaves from the array down, each drawn for column 0 at the 4.76 um pitch. Odd columns are
+# mirrored, as the array's columns are, so BL and BLB meet their slices.
+COLUMN_LEAVES = ["pitram_precharge", "pitram_writedrv", "pitram_sa", "pitram_dout"]
+COLUMNS, CELL_W, BITLINE_END = 16, 4.76, -1.80
+
+
+def read_cell(gds, name):
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
+    if name not in cells:
+        raise SystemExit(f"{gds} holds no cell {name}")
+    return cells[name]
+
+
+def with_columns(array_gds):
+    """The array with the 16 column stacks below it, placed for the picture only (no GDS is written)."""
+    top = gdstk.Cell("pitram_array_columns")
+    top.add(gdstk.Reference(read_cell(array_gds, "pitram_array")))
+    y = BITLINE_END
+    for leaf in COLUMN_LEAVES:
+        cell = read_cell(array_gds.with_name(leaf + ".gds"), leaf)
+        (_, y0), (_, y1) = cell.bounding_box()
+        y -= y1 - y0
+        for column in range(COLUMNS):
+            if column % 2:
+                top.add(gdstk.Reference(cell, ((column + 1) * CELL_W, y - y0), rotation=math.pi, x_reflection=True))
+            else:
+                top.add(gdstk.Reference(cell, (column * CELL_W, y - y0)))
+    return top
+
+
+def plot(gds, png, top, window=None, dpi=110, columns=False):
+    cell = with_columns(gds) if columns else read_cell(gds, top)
+    cell = cell.copy(top + "_flat").flatten()
     (x0, y0), (x1, y1) = window or cell.bounding_box()
     figure, axes = plt.subplots(figsize=(min(14, 3 + (x1 - x0) / 8), min(9, 2 + (y1 - y0) / 8)))
     for (layer, datatype), name, colour, alpha in STYLE:
@@ -55,9 +83,11 @@ def main():
     parser.add_argument("--cell", default="pitram_array")
     parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"))
     parser.add_argument("--dpi", type=int, default=110)
+    parser.add_argument("--columns", action="store_true",
+                        help="place the drawn column leaves below the array (from the GDS files beside it)")
     args = parser.parse_args()
     window = ((args.window[0], args.window[1]), (args.window[2], args.window[3])) if args.window else None
-    plot(args.gds, args.out, args.cell, window, args.dpi)
+    plot(args.gds, args.out, args.cell, window, args.dpi, args.columns)
 
 
 if __name__ == "__main__":

@@ -24,8 +24,11 @@ SIGN = -1
 
 VDD_ENDS = (1.08, 1.32)
 TEMP_ENDS = (-40, 125)
-MARGIN_SPAN, MARGIN_STEPS = 0.6, 8
-FLIP_SPAN, FLIP_STEPS = 0.8, 10
+MARGIN_SPAN, MARGIN_STEPS = 0.6, 11     # 0.29 mV
+FLIP_SPAN, FLIP_STEPS = 0.8, 13         # 0.10 mV
+
+# Every pair must hold a cell that passes calibration by this much shift in use.
+WINDOW_BAR = -0.010
 
 
 class CrossingError(Exception):
@@ -59,11 +62,12 @@ def search_edge(fails, span, steps, sign=SIGN):
 
 
 def escape_window(calibration, use):
-    """Largest shift that passes calibration less the smallest that flips in use, in magnitude.
+    """Largest shift that may pass calibration less the smallest that may flip in use, in magnitude.
 
-    Negative means that every cell passing calibration holds in use.
+    Both ends are taken at the unfavourable side of their brackets. Negative means that every cell
+    passing calibration holds in use.
     """
-    return abs(calibration.good) - abs(use.bad)
+    return abs(calibration.bad) - abs(use.good)
 
 
 # SIMULATION
@@ -157,14 +161,12 @@ def corners(limits=LIMITS):
 
 
 def pairs(corner_table):
-    """(calibration, use) pairs: the VDD ends at each process's corner temperature, the temperature
-    ends at its corner VDD, both ways."""
+    """(calibration, use) pairs: every ordered pair among the four corners of the supply and
+    temperature range, for each process."""
     found = []
-    for process, (vdd, temp) in corner_table.items():
-        low, high = (Condition(process, v, temp) for v in VDD_ENDS)
-        found += [(low, high), (high, low)]
-        cold, hot = (Condition(process, vdd, t) for t in TEMP_ENDS)
-        found += [(cold, hot), (hot, cold)]
+    for process in corner_table:
+        ends = [Condition(process, vdd, temp) for vdd in VDD_ENDS for temp in TEMP_ENDS]
+        found += [(calibration, use) for calibration in ends for use in ends if use != calibration]
     return found
 
 
@@ -187,7 +189,9 @@ def same(first, second):
 
 
 def window_rows(results, corner_table):
-    """Rows of (calibration, use, pass, flip, window) for every pair, and what could not be paired."""
+    """Rows of (calibration, use, reject, hold, window) for every pair, and what could not be paired: the
+    shallowest shift that the margin read rejects at calibration and the deepest that holds a long read in
+    use, the two ends that the window is taken from."""
     rows, failures = [], []
     for calibration, use in pairs(corner_table):
         calibration_edges = [margin for condition, margin, _ in results if same(condition, calibration)]
@@ -197,7 +201,7 @@ def window_rows(results, corner_table):
                             f"{len(calibration_edges)} and {len(use_edges)} results, one of each needed")
             continue
         margin, flip = calibration_edges[0], use_edges[0]
-        rows.append((calibration, use, margin.good, flip.bad, escape_window(margin, flip)))
+        rows.append((calibration, use, margin.bad, flip.good, escape_window(margin, flip)))
     return rows, failures
 
 
@@ -212,10 +216,10 @@ def format_conditions(results):
 
 
 def format_table(rows):
-    lines = ["| calibration | use | passes margin read up to (mV) | flips long read from (mV) | escape window (mV) |",
+    lines = ["| calibration | use | margin read rejects from (mV) | long read holds up to (mV) | escape window (mV) |",
              "|---|---|---|---|---|"]
-    for calibration, use, good, bad, window in rows:
-        lines.append(f"| {calibration.label()} | {use.label()} | {good * 1e3:.1f} | {bad * 1e3:.1f} "
+    for calibration, use, reject, hold, window in rows:
+        lines.append(f"| {calibration.label()} | {use.label()} | {reject * 1e3:.1f} | {hold * 1e3:.1f} "
                      f"| {window * 1e3:+.1f} |")
     return "\n".join(lines) + "\n"
 
@@ -247,11 +251,12 @@ def table(args):
     corner_table = corners(args.limits)
     rows, missing = window_rows(results, corner_table)
     failures += missing
-    open_windows = [row for row in rows if row[4] >= 0]
+    open_windows = [row for row in rows if row[4] >= WINDOW_BAR]
 
     text = format_conditions(results) + "\n" + format_table(rows)
-    text += (f"\n{len(rows)} of {len(pairs(corner_table))} pairs measured, "
-             f"{len(open_windows)} with an escape window of 0 or more\n")
+    worst = f", the worst {max(row[4] for row in rows) * 1e3:+.1f} mV" if rows else ""
+    text += (f"\n{len(rows)} of {len(pairs(corner_table))} pairs measured{worst}, "
+             f"{len(open_windows)} with an escape window of {WINDOW_BAR * 1e3:g} mV or more\n")
     text += "".join(f"failed: {failure}\n" for failure in failures)
     if args.out:
         Path(args.out).write_text(text)

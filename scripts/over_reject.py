@@ -24,7 +24,7 @@ FULL_DECK = ROOT / "benches" / "margin_read.sp"
 LIMIT_DECK = ROOT / "benches" / "margin_limit.sp"
 RESULT = "over_reject.txt"
 
-SEEDS = tuple(range(1, 41))
+SEEDS = tuple(range(1, 81))
 PARTITION_CELLS = 64
 
 # SEARCH
@@ -95,9 +95,60 @@ def normal_cdf(x):
     return 0.5 * math.erfc(-x / math.sqrt(2))
 
 
+def gamma_lower(a, x):
+    """Regularised lower incomplete gamma function P(a, x), by its series or its continued fraction."""
+    if x <= 0:
+        return 0.0
+    scale = math.exp(a * math.log(x) - x - math.lgamma(a))
+    if x < a + 1:
+        term = total = 1 / a
+        for k in range(1, 1000):
+            term *= x / (a + k)
+            total += term
+            if term < total * 1e-15:
+                return scale * total
+        raise OverRejectError(f"gamma series did not converge at a = {a:g}, x = {x:g}")
+    # Lentz's method for the upper function Q(a, x)
+    b = x + 1 - a
+    c, d = 1 / 1e-300, 1 / b
+    h = d
+    for k in range(1, 1000):
+        an = -k * (k - a)
+        b += 2
+        d = an * d + b
+        d = 1 / (d if abs(d) > 1e-300 else 1e-300)
+        c = b + an / c
+        c = c if abs(c) > 1e-300 else 1e-300
+        h *= d * c
+        if abs(d * c - 1) < 1e-15:
+            return 1 - scale * h
+    raise OverRejectError(f"gamma fraction did not converge at a = {a:g}, x = {x:g}")
+
+
+def chi2_quantile(probability, freedom):
+    """x with P(chi-square of that many degrees of freedom < x) = probability, by bisection."""
+    low, high = 0.0, freedom + 20 * math.sqrt(2 * freedom) + 20
+    for _ in range(200):
+        middle = (low + high) / 2
+        if gamma_lower(freedom / 2, middle / 2) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_interval(sigma, count, confidence=0.95):
+    """Two-sided confidence interval of a normal population's sigma from a sample sigma of count values."""
+    freedom = count - 1
+    tail = (1 - confidence) / 2
+    return (sigma * math.sqrt(freedom / chi2_quantile(1 - tail, freedom)),
+            sigma * math.sqrt(freedom / chi2_quantile(tail, freedom)))
+
+
 def statistics(limits, cells=PARTITION_CELLS):
-    """Figures of the sampled limits (V): mean and sigma in mV, and the false-reject probability of one
-    cell (its limit above 0, the normal fit) with the fraction of partitions of that many cells kept on VDDL."""
+    """Figures of the sampled limits (V): mean and sigma in mV with sigma's 95 % interval, and the
+    false-reject probability of one cell (its limit above 0, the normal fit with sigma at the interval's
+    upper end) with the fraction of partitions of that many cells kept on VDDL."""
     if len(limits) < 2:
         raise OverRejectError(f"{len(limits)} samples, at least 2 needed")
     count = len(limits)
@@ -105,10 +156,14 @@ def statistics(limits, cells=PARTITION_CELLS):
     sigma = math.sqrt(sum((limit - mean) ** 2 for limit in limits) / (count - 1))
     if sigma <= 0:
         raise OverRejectError("every sample has the same limit")
-    p = normal_cdf(mean / sigma)
+    sigma_low, sigma_high = sigma_interval(sigma, count)
+    p = normal_cdf(mean / sigma_high)
     return {
         "limit_mean_mv": mean * 1e3,
         "limit_sigma_mv": sigma * 1e3,
+        "limit_sigma_low_mv": sigma_low * 1e3,
+        "limit_sigma_high_mv": sigma_high * 1e3,
+        "p_false_reject_point": normal_cdf(mean / sigma),
         "limit_min_mv": min(limits) * 1e3,
         "limit_max_mv": max(limits) * 1e3,
         "p_false_reject": p,

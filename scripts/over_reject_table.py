@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Table of the over-rejection runs, one row a corner, with the model's cell standby current and power for
-the partitions that the false rejects leave on VDDL."""
+the partitions that the false rejects leave on VDDL. The false-reject probability takes sigma at the upper
+end of its 95 % interval."""
 
 import argparse
 import math
@@ -15,7 +16,8 @@ RESULT = "over_reject.txt"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VDDL_DROP = 0.2      # the bench supplies VDDL 0.2 V below VDD
 STANDBY_TEMP = 125.0  # the standby row's temperature
-FIGURES = ("limit_mean_mv", "limit_sigma_mv", "nominal_limit_mv", "p_false_reject", "vddl_fraction", "samples")
+FIGURES = ("limit_mean_mv", "limit_sigma_mv", "limit_sigma_low_mv", "limit_sigma_high_mv", "nominal_limit_mv",
+           "p_false_reject", "vddl_fraction", "samples")
 
 
 class TableError(Exception):
@@ -59,14 +61,16 @@ def standby_power(vdd, low, high, fraction):
 
 
 def rows(results, models):
-    lines = ["corner  VDD    mean_mv  sigma_mv  nominal_mv  p_false_reject  on_VDDL  "
+    lines = ["corner  VDD   samples  mean_mv  sigma_mv  sigma_95_mv    nominal_mv  p_false_reject  on_VDDL  "
              "standby_VDDL_uA  standby_VDDH_uA  standby_expected_uA  standby_expected_uW"]
     for result in results:
         fit, _ = model.load(models[result["corner"]])
         low, high, expected = standby(fit, result["vdd"], result["vddl_fraction"])
         power = standby_power(result["vdd"], low, high, result["vddl_fraction"])
-        lines.append(f"{result['corner']:6s}  {result['vdd']:.2f}  {result['limit_mean_mv']:7.1f}  "
-                     f"{result['limit_sigma_mv']:8.1f}  {result['nominal_limit_mv']:10.1f}  "
+        interval = f"{result['limit_sigma_low_mv']:.1f} to {result['limit_sigma_high_mv']:.1f}"
+        lines.append(f"{result['corner']:6s}  {result['vdd']:.2f}  {result['samples']:7.0f}  "
+                     f"{result['limit_mean_mv']:7.1f}  {result['limit_sigma_mv']:8.1f}  {interval:12s}  "
+                     f"{result['nominal_limit_mv']:10.1f}  "
                      f"{result['p_false_reject']:14.3g}  {result['vddl_fraction']:7.4f}  "
                      f"{low:15.3f}  {high:15.3f}  {expected:19.3f}  {power:19.3f}")
     return "\n".join(lines) + "\n"

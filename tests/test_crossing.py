@@ -54,16 +54,32 @@ def test_window_sign():
     strict = crossing.Edge(-0.300, -0.302)
     lenient = crossing.Edge(-0.420, -0.422)
     flip = crossing.Edge(-0.380, -0.382)
-    assert crossing.escape_window(strict, flip) == pytest.approx(-0.082)
-    assert crossing.escape_window(lenient, flip) == pytest.approx(0.038)
+    assert crossing.escape_window(strict, flip) == pytest.approx(-0.078)
+    assert crossing.escape_window(lenient, flip) == pytest.approx(0.042)
+
+
+def test_window_takes_the_unfavourable_ends():
+    margin = crossing.Edge(-0.300, -0.310)
+    flip = crossing.Edge(-0.305, -0.315)
+    assert crossing.escape_window(margin, flip) == pytest.approx(0.005)
+
+
+def test_pairs_cover_the_four_corners_of_the_range():
+    found = crossing.pairs(CORNERS)
+    assert len(found) == 2 * 12
+    assert len(set(found)) == len(found)
+    diagonal = (crossing.Condition("tt", 1.32, -40), crossing.Condition("tt", 1.08, 125))
+    assert diagonal in found and diagonal[::-1] in found
+    assert all(calibration != use for calibration, use in found)
+    assert len(crossing.conditions(CORNERS)) == 8
 
 
 def write_results(folder, margins, flips):
     for index, condition in enumerate(crossing.conditions(CORNERS)):
         run = folder / crossing.run_name(condition) / "spec"
         run.mkdir(parents=True)
-        margin = crossing.Edge(margins.get(condition, -0.300), margins.get(condition, -0.300) - 0.002)
-        flip = crossing.Edge(flips.get(condition, -0.380) + 0.001, flips.get(condition, -0.380))
+        margin = crossing.Edge(margins.get(condition, -0.300) + 0.002, margins.get(condition, -0.300))
+        flip = crossing.Edge(flips.get(condition, -0.380), flips.get(condition, -0.380) - 0.001)
         (run / crossing.RESULT).write_text(
             crossing.result_text(condition.process, condition.vdd, condition.temp, margin, flip))
 
@@ -80,20 +96,30 @@ def test_table_of_closed_windows(tmp_path, capsys):
     write_results(tmp_path / "runs", {}, {})
     code, out = run_table(tmp_path / "runs", capsys)
     assert code == 0
-    assert "8 of 8 pairs measured, 0 with an escape window of 0 or more" in out
-    assert "| tt 1.08 V 27 C | tt 1.32 V 27 C | -300.0 | -380.0 | -80.0 |" in out
+    assert "24 of 24 pairs measured, the worst -80.0 mV, 0 with an escape window of -10 mV or more" in out
+    assert "| tt 1.32 V -40 C | tt 1.08 V 125 C | -300.0 | -380.0 | -80.0 |" in out
 
 
-@pytest.mark.parametrize("lenient", ["calibration at 1.32 V", "calibration at 1.08 V"])
+@pytest.mark.parametrize("lenient", ["calibration cold at 1.32 V", "calibration hot at 1.08 V"])
 def test_open_window_fails_in_either_direction(tmp_path, capsys, lenient):
-    high = crossing.Condition("tt", 1.32, 27.0)
-    low = crossing.Condition("tt", 1.08, 27.0)
-    calibration, use = (high, low) if lenient.endswith("1.32 V") else (low, high)
-    write_results(tmp_path / "runs", {calibration: -0.400}, {use: -0.350})
+    strong = crossing.Condition("tt", 1.32, -40.0)
+    weak = crossing.Condition("tt", 1.08, 125.0)
+    calibration, use = (strong, weak) if lenient.endswith("1.32 V") else (weak, strong)
+    write_results(tmp_path / "runs", {calibration: -0.360}, {use: -0.350})
     code, out = run_table(tmp_path / "runs", capsys)
     assert code == 1
-    assert f"| {calibration.label()} | {use.label()} | -400.0 | -350.0 | +50.0 |" in out
-    assert "1 with an escape window of 0 or more" in out
+    assert f"| {calibration.label()} | {use.label()} | -360.0 | -350.0 | +10.0 |" in out
+    assert "1 with an escape window of -10 mV or more" in out
+
+
+def test_window_short_of_the_bar_fails(tmp_path, capsys):
+    calibration = crossing.Condition("ss", 1.32, -40.0)
+    use = crossing.Condition("ss", 1.08, 125.0)
+    write_results(tmp_path / "runs", {calibration: -0.365}, {use: -0.370})
+    code, out = run_table(tmp_path / "runs", capsys)
+    assert code == 1
+    assert f"| {calibration.label()} | {use.label()} | -365.0 | -370.0 | -5.0 |" in out
+    assert "1 with an escape window of -10 mV or more" in out
 
 
 def test_missing_condition_fails(tmp_path, capsys):
@@ -103,6 +129,7 @@ def test_missing_condition_fails(tmp_path, capsys):
     code, out = run_table(tmp_path / "runs", capsys)
     assert code == 1
     assert "failed: ss 1.08 V -40 C against ss 1.08 V 125 C" in out
+    assert "failed: ss 1.08 V 125 C against ss 1.32 V -40 C" in out
 
 
 # RESULT FILES
@@ -124,7 +151,7 @@ def test_bad_result_fails(name):
 
 def test_garbled_result_fails_the_table(tmp_path, capsys):
     write_results(tmp_path / "runs", {}, {})
-    target = tmp_path / "runs" / "tt_1.08_27" / "spec" / crossing.RESULT
+    target = tmp_path / "runs" / "tt_1.08_-40" / "spec" / crossing.RESULT
     target.write_text((CASES / "crossing_garbled.txt").read_text())
     code, out = run_table(tmp_path / "runs", capsys)
     assert code == 1

@@ -133,16 +133,35 @@ def test_statistics_of_known_limits():
     assert figures["limit_min_mv"] == pytest.approx(-300)
     assert figures["limit_max_mv"] == pytest.approx(-260)
     assert figures["samples"] == 3
-    # mean over sigma is -14
-    assert figures["p_false_reject"] == pytest.approx(7.7935e-45, rel=1e-3)
-    assert figures["vddl_fraction"] == pytest.approx(1.0)
+    # mean over sigma is -14 at the point estimate
+    assert figures["p_false_reject_point"] == pytest.approx(7.7935e-45, rel=1e-3)
+    # two degrees of freedom: the interval's upper end is 20 * sqrt(2 / 0.05064) = 125.7 mV
+    assert figures["limit_sigma_high_mv"] == pytest.approx(125.69, rel=1e-3)
+    assert figures["p_false_reject"] == pytest.approx(over_reject.normal_cdf(-280 / 125.69), rel=1e-3)
+
+
+@pytest.mark.parametrize("probability, freedom, expected", [
+    (0.025, 39, 23.654), (0.975, 39, 58.120), (0.025, 79, 56.309), (0.975, 79, 105.473),
+    (0.025, 2, 0.05064), (0.975, 2, 7.3778), (0.5, 1, 0.45494)])
+def test_chi2_quantiles_from_tables(probability, freedom, expected):
+    assert over_reject.chi2_quantile(probability, freedom) == pytest.approx(expected, rel=2e-4)
+
+
+def test_sigma_interval_brackets_the_estimate():
+    low, high = over_reject.sigma_interval(0.0295, 40)
+    assert low < 0.0295 < high
+    assert high == pytest.approx(0.0295 * math.sqrt(39 / 23.654), rel=1e-4)
+    assert low == pytest.approx(0.0295 * math.sqrt(39 / 58.120), rel=1e-4)
+    wider = over_reject.sigma_interval(0.0295, 10)
+    assert wider[0] < low and wider[1] > high
 
 
 def test_probability_at_one_sigma():
     figures = over_reject.statistics([-0.01, -0.03])
     assert figures["limit_sigma_mv"] == pytest.approx(math.sqrt(2) * 10)
     p = figures["p_false_reject"]
-    assert p == pytest.approx(over_reject.normal_cdf(-20 / (math.sqrt(2) * 10)))
+    assert p == pytest.approx(over_reject.normal_cdf(-20 / figures["limit_sigma_high_mv"]))
+    assert p > figures["p_false_reject_point"]
     assert over_reject.normal_cdf(-1.0) == pytest.approx(0.158655, rel=1e-5)
     assert figures["vddl_fraction"] == pytest.approx((1 - p) ** 64)
 
@@ -277,7 +296,8 @@ import over_reject_table  # noqa: E402
 
 def write_result(folder, corner, **changes):
     values = {"corner": corner, "vdd": "1.2", "temp": "27", "limit_mean_mv": "-250", "limit_sigma_mv": "20",
-              "nominal_limit_mv": "-251", "p_false_reject": "1e-30", "vddl_fraction": "1", "samples": "40"}
+              "limit_sigma_low_mv": "16", "limit_sigma_high_mv": "26", "nominal_limit_mv": "-251",
+              "p_false_reject": "1e-30", "vddl_fraction": "1", "samples": "40"}
     values.update(changes)
     path = folder / corner / "spec" / "over_reject" / corner / "over_reject.txt"
     path.parent.mkdir(parents=True)

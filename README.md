@@ -191,7 +191,42 @@ headers).
 The read, standby, power and function benches simulate this extraction in place of the
 schematic array. The planted fault of the layout (one VVDD strap shorted to VDD) is caught by LVS.
 
-![Drawn array with its four header pairs](doc/layout.png)
+## Drawn column slice
+
+The four leaves of a column are drawn at the array's 4.76 um pitch, one short gdstk script each
+(`layout/pitram_precharge.py`, `pitram_writedrv.py`, `pitram_sa.py`, `pitram_dout.py`), and stack below
+the array in that order: BL and BLB come straight down on Metal2 (x = 0.63 and 4.13 um in column 0, odd
+columns mirrored as in the array), the control lines (PRE_N, WPULSE, SAEG and GUARDR) run on Metal3 from
+edge to edge across the 16 slices, the VDD and VSS rails on Metal1 edge to edge, the column's data line
+(the write driver's D and the sense amplifier's DEXP, both DR of pitram_ctrl) on Metal4 over the centre
+line, and Q and DONE leave the lower edge on Metal2. Each leaf has its own configuration of kind analog in `signoff/`, with DRC,
+LVS and one row on the block alone at tt, ss and ff, each ending SIGNOFF PASS (`signoff run
+signoff/pitram_LEAF.toml`, extracted, capacitance only):
+
+| leaf | size | DRC | LVS | wiring | row | tt | ss | ff |
+|---|---|---|---|---|---|---|---|---|
+| pitram_precharge | 4.76 x 2.40 um (11.4 um2) | no violation | 3 devices, 4 ports | 2.0 fF | precharge_restore: both bitlines back within 10 mV of VDD after a full write swing, at most 1.0 ns | 0.313 ns | 0.425 ns | 0.243 ns |
+| pitram_writedrv | 4.76 x 4.52 um (21.5 um2) | no violation | 5 devices, 6 ports | 4.4 fF | write_vddh: a cell on VDDH written within WPULSE through pitram_ctrl and the wordline driver | written | written | written |
+| pitram_sa | 4.76 x 20.55 um (97.8 um2) | no violation | 27 devices, 9 ports | 32.4 fF | sa_offset_drawn: offset with no mismatch, both input orders, at most 2 mV | 0.55 mV | 0.33 mV | 0.86 mV |
+| | | | | | sa_offset_sigma_drawn: offset sigma over 40 samples, at most 12 mV | 8.72 mV | | |
+| pitram_dout | 4.76 x 7.83 um (37.3 um2) | no violation | 14 devices, 6 ports | 7.1 fF | dout_delay: OUT to Q with the Q load, at most 0.4 ns | 0.209 ns | 0.372 ns | 0.133 ns |
+
+A column slice is 4.76 x 35.3 um (168.0 um2), and the 16 slices 76.2 x 35.3 um (2,688 um2). The corners
+are tt (1.2 V, 27 C), ss (1.08 V, -40 C) and ff (1.32 V, 125 C); the sigma row runs at tt. The sense
+amplifier is the matched block: its input pair, latch pairs, skew devices and reset devices are
+mirror images about the column's centre line with the same gate orientation, each finger row ends in
+dummy gates, BL and BLB are wired alike, and the precharge equaliser sits on the same axis. The planted
+fault `tests/faults/sa_drain_wiring.patch` gives one input device's drain an extra finger of Metal3
+across the slice, and sa_offset_drawn fails on it (4.5 to 9.8 mV over the three corners).
+
+`signoff/pitram.toml` lists the precharge, write driver and output latch with their layouts, so every
+bench of the macro that uses them (the function, read, standby, power, delay, margin-read and crossing
+benches among them) simulates their extraction. The sense amplifier's extraction is not listed there
+yet: with it the power bench at tt gives 0.359 mW against the row's 0.35 mW, since its 32 fF of wiring
+a slice switches in every access (0.341 mW with its schematic). It stands in `signoff/pending`
+(sa-extraction-in-macro) until its wiring is cut.
+
+![Drawn array with its headers and the 16 column slices below it](doc/layout.png)
 
 ## Building and testing
 
@@ -201,18 +236,18 @@ make test       # set-up, pytest, signoff run on every configuration in signoff/
 ```
 
 Both start with `make setup`, which installs the Python packages of `requirements.txt`, compiles the
-engine for d_cosim, synthesises its gates and draws the array. signoff extracts the drawn array when a
-bench needs it. The tools of the Tools table must be on the machine. `make test` is the test command,
+engine for d_cosim, synthesises its gates and draws the array and the column leaves. signoff extracts
+the drawn blocks when a bench needs them. The tools of the Tools table must be on the machine. `make test` is the test command,
 and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make targets:
 
 | target | what it does |
 |---|---|
-| `setup` | Python packages, the engine and its gates, the routed engine, the drawn array |
+| `setup` | Python packages, the engine and its gates, the routed engine, the drawn array and column leaves |
 | `flow` | the engine through the kit's stock OpenROAD flow (`flow/run.sh`, about 1.5 minutes), with its routed SPICE netlist |
-| `layout` | draws the array with its headers into `build/layout/pitram_array.gds` and measures LU.b and the wide-metal spacing on it |
+| `layout` | draws the array with its headers and the four column leaves into `build/layout/` and measures LU.b and the wide-metal spacing on each |
 | `generated` | types out the array netlist and the bench stimuli |
 | `sizing` | gm/ID and FO4 tables, committed under `sizing/` |
-| `plots` | the calibration plot from the raw file of the run that `make` leaves, the access plot from `access-temperature`, the model plots from the last `make test` |
+| `plots` | the calibration plot from the raw file of the run that `make` leaves, the access plot from `access-temperature`, the model plots from the last `make test`, the layout picture |
 | `datasheet` | the datasheet's table of rows from the last `make test` |
 | `access-temperature` | the read bench at ss, tt and ff from -40 to 125 C |
 | `model-runs` | the model bench at the five corners, one after the other |
@@ -220,7 +255,7 @@ and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make
 | `cpu-time` | one function run at tt on one thread, with its CPU seconds per simulated ns |
 | `options-compare` | the function bench at tt with the whole-macro options and with gear at reltol 1e-4, side by side |
 | `read-mismatch` | the read bench at ss over 20 fixed-seed mismatch samples |
-| `crossing` | margin read at one supply or temperature against a long read at the other, 20 pairs (about an hour on two cores) |
+| `crossing` | margin read at each corner of the supply and temperature range against a long read at each other one, 60 pairs over the five processes |
 | `calibrate-raised` | the function run at tt with the other weak-cell shift |
 
 ### Run time
@@ -290,7 +325,7 @@ function bench.
 | Icarus Verilog 13 | the engine under d_cosim and its own testbench |
 | Yosys with the slang front end | the engine's unplaced gates and the flow's synthesis |
 | OpenROAD with OpenROAD-flow-scripts | the engine through the kit's stock flow (`$FLOW_HOME`, platform ihp-sg13g2) |
-| KLayout, Magic, netgen | the kit's DRC deck, extraction and LVS of the drawn array, run by signoff |
+| KLayout, Magic, netgen | the kit's DRC deck, extraction and LVS of the drawn blocks, run by signoff |
 | signoff 1.6 | the sign-off command: corners, sample runs, limits and the pending list |
 | Python 3 with pytest, numpy, matplotlib, gdstk | measurement scripts, generators, sizing sweeps, tests |
 | IHP SG13G2 kit | models and standard cells under `$PDK_ROOT/ihp-sg13g2` |
@@ -303,11 +338,11 @@ function bench.
 | `rtl/` | the calibration engine, its d_cosim wrapper, its testbench and its synthesis script |
 | `flow/` | the engine's flow settings, constraints, run script, figures and routed-netlist writer |
 | `model/` | the margin model, its sweep command and the rail-level programme |
-| `layout/` | the gdstk script that draws the array, the rule measurements and the layout plot |
+| `layout/` | the gdstk scripts that draw the array and the four column leaves, the rule measurements and the layout plot |
 | `benches/` | ngspice decks, one per figure, and their generated stimuli |
 | `scripts/` | measurement scripts (access time, SNM, weak-cell window, the function and crossing commands, run comparison, CPU time) |
 | `sizing/` | gm/ID and FO4 sweeps and their generated tables |
-| `signoff/` | the locked limits, the macro's configuration, the drawn array's configuration and the pending list |
+| `signoff/` | the locked limits, the macro's configuration, the configurations of the drawn array and of each drawn column leaf, and the pending list |
 | `doc/` | the datasheet, design notes, the design review table and the plot scripts |
 | `tests/` | pytest cases for the scripts and generators, their inputs, and the planted faults |
 | `requirements.txt` | the Python packages that the scripts and tests import |

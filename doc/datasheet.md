@@ -7,8 +7,9 @@ drivers sit on their own rail, which a break-before-make pMOS header pair connec
 VDDL. After reset, a calibration engine margin-tests every partition on VDDL and keeps it there only if
 every cell passes, so a partition with a weak cell runs on VDDH and the others save power on VDDL.
 
-Every figure below names the run that made it and says whether it comes from a schematic, the drawn
-array's extraction (with the periphery as schematic), the margin model or the routed engine. All
+Every figure below names the run that made it and says whether it comes from a schematic, the
+extraction of the drawn array and column leaves (with the rest of the periphery as schematic), the margin
+model or the routed engine. All
 simulations are ngspice 45 with the kit's PSP models.
 
 ## Operating conditions
@@ -230,23 +231,43 @@ lowest rail of the fit (0.75 V at fs, 125 C), so the three chosen levels collaps
 
 ## Layout and area
 
-![Drawn array with its four header pairs](layout.png)
+![Drawn array with its headers and the 16 column slices below it](layout.png)
 
 The bitcell array and its four header pairs are drawn by `layout/pitram_array.py` (gdstk) under the kit's
 ordinary logic rules. KLayout DRC with the kit's deck is clean and LVS (Magic and netgen) matches 1,648
 devices (`signoff run signoff/pitram_array.toml`). The 6T cell is 4.76 x 1.36 um.
 
+The column slice is drawn at the same 4.76 um pitch, one script a leaf (`layout/pitram_precharge.py`,
+`pitram_writedrv.py`, `pitram_sa.py`, `pitram_dout.py`), and stacks below the array with BL and BLB
+straight down on Metal2. Each leaf ends SIGNOFF PASS on its own configuration (`signoff run
+signoff/pitram_LEAF.toml`): KLayout DRC clean, LVS matched, and one row on the block alone on its
+capacitance-only extraction at tt, ss and ff:
+
+| leaf | row (limit) | tt | ss | ff |
+|---|---|---|---|---|
+| pitram_precharge | bitlines within 10 mV of VDD after a full write swing (at most 1.0 ns) | 0.313 ns | 0.425 ns | 0.243 ns |
+| pitram_writedrv | cell on VDDH written within WPULSE (written) | written | written | written |
+| pitram_sa | offset with no mismatch, both input orders (at most 2 mV) | 0.55 mV | 0.33 mV | 0.86 mV |
+| pitram_sa | offset sigma over 40 samples (at most 12 mV) | 8.72 mV | | |
+| pitram_dout | OUT to Q with the Q load (at most 0.4 ns) | 0.209 ns | 0.372 ns | 0.133 ns |
+
+The sense amplifier's input pair, latch pairs, skew and reset devices are mirror images about the
+column's centre line, with dummy gates at the ends of each finger row. The macro's benches simulate the
+extraction of every drawn leaf.
+
 | block | area | per bit | source |
 |---|---|---|---|
 | PITRAM bitcell | 6.47 um2 | 6.47 um2 | drawn |
 | PITRAM array with its four header pairs | 114.6 x 25.9 um = 2,972 um2 | 11.6 um2 | drawn |
+| PITRAM column slice (precharge, write driver, sense amplifier, output latch) | 4.76 x 35.3 um = 168.0 um2 (11.4, 21.5, 97.8, 37.3 um2) | | drawn |
+| PITRAM 16 column slices | 76.2 x 35.3 um = 2,688 um2 | 10.5 um2 | drawn |
 | PITRAM calibration engine, routed | 9,344 um2 core, 4,462 um2 of cells | | OpenROAD flow |
 | kit SRAM RM_IHPSG13_1P_256x16_c2_bm_bist, whole macro | 28,127 um2 | 6.87 um2 | its datasheet |
 | kit SRAM RM_IHPSG13_1P_64x64_c2_bm_bist, whole macro | 50,489 um2 | 12.33 um2 | its datasheet |
 
 The kit's figures are those of its own datasheets for the 1-port SRAM macros of 256 x 16 and 64 x 64 bits
 (area, 1.08 to 1.32 V, -55 to 125 C). They hold the whole macro with its periphery, which our area does
-not: the decoder, column circuits, control and engine of PITRAM are not drawn yet. At 256 bits the
+not: the decoder, wordline drivers, delay chain, control and engine of PITRAM are not drawn yet. At 256 bits the
 periphery and the engine will dominate PITRAM's area, so the technique pays only in larger arrays.
 
 ## Calibration engine
@@ -274,4 +295,5 @@ the power and standby benches with CAL_DONE set. Its share of the rows is printe
 - The run-time bar. A whole-macro run costs 2.81 to 3.22 s of CPU per simulated ns against our bar of
   1.5 s, so CI takes about 84 minutes.
 - Not characterised: pin setup and hold, Q's drive and load range, and power outside 100 MHz at tt. No
-  Liberty, LEF or Verilog view ships yet, and only the array and its headers are drawn.
+  Liberty, LEF or Verilog view ships yet, and only the array with its headers and the column slice are
+  drawn; the row slice, the delay chain, pitram_ctrl and the engine are not.
