@@ -183,9 +183,11 @@ access-temperature: setup
 			--out build/recorded/access-temperature/$$corner > build/recorded/access-temperature/$$corner.log || exit 1; \
 	done
 
-# A cell that passes the margin read at one condition must not flip on a long read at another. One
-# signoff run a condition, two at a time, then the table of escape windows. About two hours on two cores
-# (each margin read takes 25 to 50 s); make crossing CROSSING_JOBS=4 took 39 minutes.
+# A cell that passes the margin read at one corner of the supply and temperature range must not flip on a
+# long read at another. One signoff run for each of the 20 conditions (four corners of the range at five
+# processes), two at a time, then the table of the 60 escape windows, which fails at -10 mV or above. Each
+# condition takes about 24 minutes of one core; make crossing CROSSING_JOBS=4 took about 100 minutes on
+# a machine shared with other runs.
 CROSSING_RUNS = $(shell $(PYTHON) scripts/crossing.py conditions)
 CROSSING_JOBS ?= 2
 

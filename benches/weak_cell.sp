@@ -2,7 +2,9 @@ Weak-cell long read of pitram_bitcell with one pull-down shifted, on VDDL and on
 .include cells/pitram_bitcell.sp
 .include cells/pitram_wldrv.sp
 
-.param dvt = 0.527
+* The middle of the tt window with the 0.80 um underdrive diode: at tt the cell flips a long read on VDDL
+* from 0.532 V and on VDDH from 0.610 V of raised threshold (ngspice on this deck, 1 mV steps).
+.param dvt = 0.571
 .param weak_right = 0
 .csparam dvt = {dvt}
 .csparam weak_right = {weak_right}

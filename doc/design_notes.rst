@@ -391,6 +391,14 @@ gear, reltol 1e-4 (tight)                                  21,787      4,596 / 1
   125 C give the figures: worst sense margin 952.0 ps at -40 C (sample 8) and 870.1 ps at 125 C (sample
   9), access at most 3.03 ns, no bit error. A 10 fF wire on every pin-buffer output also let sample 14
   run through once, but was not run over all samples.
+
+  ``make read-mismatch`` on the circuit of attempt 4 on the diagonal (0.80 um diode, D11; extracted
+  array and extracted column leaves, the sense amplifier's rails joined, 2026-12-26, ``signoff sim
+  signoff/pitram.toml read --corner ss --samples 20 -j 2``): all 20 samples at ss and -40 C ran to the
+  end, worst sense margin 994.7 ps (sample 11), access 3.20 to 3.32 ns, no bit error. The nominal runs of
+  the same call give 3.23 ns and 1,088 ps at -40 C and 3.36 ns and 998.4 ps at 125 C. Since then the
+  macro's benches take the sense amplifier's schematic (power row, "Power with the drawn sense
+  amplifier"); the run was not repeated on that.
 - **Output latches at the start.** The operating point left the Q latches in either state (all ones at
   one vntol, all zeros at the other, mixed under mismatch), so the first read's rising access was measured
   on some bits only. Every Q now starts at 0. The nominal access at ss and -40 C moved from 2.81 ns to
@@ -516,6 +524,13 @@ attempt-3 windows of +2.6 to +3.9 mV; 1.00 um adds 6 mV at tt and costs more rea
   by the same tap. The normal tap moved two stages to D11: guard_band 0.797 tt, 0.493 ss, 1.017 ff,
   0.604 sf, 0.786 fs; split_normal_read 890.9, 476.5, 1,220.1, 558.3 and 785.9 mV (``signoff sim
   signoff/pitram.toml delay`` at each corner, schematic column).
+- **Weak-cell deck left outside its window.** The weak_cell deck holds one shift, the middle of the tt
+  window, and with the 0.80 um diode its 0.527 V no longer flipped the cell on VDDL (weak_cell_flips_vddl
+  missed at tt, ``signoff sim signoff/pitram.toml weak_cell --corner tt``), since the softer read moved
+  the window to 0.532 to 0.610 V of raised threshold (ngspice on the deck, 1 mV steps). The deck now holds
+  0.571 V. The first clean-clone ``.ci/run`` of the change was stopped once this showed, together with a
+  planted fault (``tests/faults/sense_timing.patch``) whose context still named the D9 tap and no longer
+  applied.
 - **Weak-cell window with the wider diode.** ``scripts/weak_window.py``'s search at the locked corners
   (schematic column): 27.3 mV wide at tt (-484.4 to -457.0 mV), 37.5 mV at ss, 15.6 mV at ff (-336.7 to
   -321.1 mV), 32.8 mV at sf and 28.9 mV at fs, against at least 5 mV.
@@ -525,7 +540,43 @@ attempt-3 windows of +2.6 to +3.9 mV; 1.00 um adds 6 mV at tt and costs more rea
   0.29 and 0.10 mV, takes each window from the first rejected and the last holding shift (the
   unfavourable ends), and the table fails when any pair is at -10 mV or above.
 
-CROSSING60
+The 60-pair table of this circuit (``make crossing CROSSING_JOBS=4``, 2026-12-26, 20 conditions in
+about 100 minutes on a machine shared with other runs): the escape window in mV of pull-down threshold
+shift for each calibration condition (row) and use condition (column), from the unfavourable ends of both
+brackets. The column leaves were the drawn precharge, write driver, output latch and sense amplifier as
+extracted (the sense amplifier with its rails joined; the macro's benches now take its schematic, see
+"Power with the drawn sense amplifier"), the rest schematic. All 60 pairs are below -10 mV; the worst is
+-18.8 mV (tt, calibrated at 1.32 V and -40 C, used at 1.08 V and 125 C), and the diagonal is -18.8 to
+-24.0 mV at the five processes, against +2.6 to +3.9 mV open at tt, ss and fs before.
+
+=======  ===============  ================  ================  ================  ================
+process  calibrated at    use 1.08 V -40 C  use 1.08 V 125 C  use 1.32 V -40 C  use 1.32 V 125 C
+=======  ===============  ================  ================  ================  ================
+tt       1.08 V -40 C     ..                -65.4             -230.5            -93.1
+tt       1.08 V 125 C     -313.2            ..                -349.7            -212.3
+tt       1.32 V -40 C     -147.4            -18.8             ..                -46.5
+tt       1.32 V 125 C     -279.8            -151.3            -316.3            ..
+ss       1.08 V -40 C     ..                -75.5             -236.7            -108.3
+ss       1.08 V 125 C     -307.7            ..                -348.3            -219.9
+ss       1.32 V -40 C     -141.0            -20.4             ..                -53.2
+ss       1.32 V 125 C     -265.2            -144.6            -305.9            ..
+ff       1.08 V -40 C     ..                -56.5             -211.5            -73.2
+ff       1.08 V 125 C     -309.3            ..                -333.1            -194.8
+ff       1.32 V -40 C     -155.2            -24.0             ..                -40.7
+ff       1.32 V 125 C     -287.6            -156.4            -311.4            ..
+sf       1.08 V -40 C     ..                -64.8             -221.5            -91.2
+sf       1.08 V 125 C     -302.7            ..                -335.7            -205.5
+sf       1.32 V -40 C     -143.1            -19.4             ..                -45.8
+sf       1.32 V 125 C     -269.0            -145.4            -302.1            ..
+fs       1.08 V -40 C     ..                -68.2             -234.6            -94.7
+fs       1.08 V 125 C     -319.5            ..                -355.3            -215.4
+fs       1.32 V -40 C     -153.1            -22.5             ..                -49.0
+fs       1.32 V 125 C     -287.6            -156.9            -323.3            ..
+=======  ===============  ================  ================  ================  ================
+
+At each condition the margin read rejects from 171.8 to 198.8 mV of threshold shift before the cell flips
+on a long read there (against 149 to 177 mV in attempt 3), since the wider diode softens the long read
+while the margin read's edge hardly moves (-339.0 mV at tt, 1.32 V, -40 C against -337.5 mV before).
 
 
 Guard band (S6, V1, V2, V5)
@@ -539,7 +590,11 @@ Guard band (S6, V1, V2, V5)
   STRESS. ``make boost`` (margin_read bench, nominal cell, schematic): the wordline at the end of the
   stress is 1.080 V at ss (199.98 mV above VVDD, 0.88 V) and 1.3199 V at ff (200.5 mV above 1.1194 V), and
   the charge that flows back into VDDL through the driver while the wordline is above the rail is
-  4.00 fC at ss and 2.86 fC at ff a margin read.
+  4.00 fC at ss and 2.86 fC at ff a margin read. ``make boost`` on the circuit of attempt 4 on the
+  diagonal (0.80 um diode, D11, the precharge, write driver and output latch extracted, 2026-12-26):
+  1.0799 V at ss (199.94 mV above VVDD, 0.88 V) and 1.3199 V at ff (200.44 mV above 1.1194 V), 2.84 fC
+  and 1.82 fC back into VDDL a margin read, stress 1,979.7 ps at ss and 1,537.6 ps at ff. Why the charge
+  fell by about a third was not looked into; the diode is off in a margin read.
 - **An assist on VDDL alone (V1).** The underdrive is a diode-connected nMOS from the wordline to VSS,
   switched in by RDU in every access but a write and a margin read, on VDDH and VDDL partitions alike. Its
   current rises with the wordline, so it does not shrink on VDDH, and a read on VDDH stays the softer one:
@@ -603,6 +658,31 @@ Guard band (S6, V1, V2, V5)
   of its own).
   Power at 100 MHz (0.3332 mW at tt with every partition on VDDL) is the power row's own figure, since
   p^64 rounds to 1 at tt.
+
+- **Over-rejection with 80 seeds (D1 circuit).** The table above gave sigma from one set of 40 seeds as
+  if it were exact, and another 40 seeds (101 to 140) gave 17.6 mV at ff and 22.2 mV at ss against 26.1
+  and 34.1 mV there. ``make over-rejection`` now takes 80 seeds (1 to 80) a corner, gives sigma with its
+  95 % interval (chi-square, 79 degrees of freedom) and takes p from the interval's upper end; p at the
+  point estimate is printed beside it (p_false_reject_point). At fs, 40 seeds with sigma 29.5 mV would have
+  an upper end of about 37.9 mV and p^64 of about 0.987, under the 0.99 that the expected fraction must
+  keep, so the sample count rose rather than the bar. Run on the circuit of attempt 4 (0.80 um diode, D11,
+  the drawn column leaves extracted, schematic cell and driver; ``make over-rejection
+  OVER_REJECT_JOBS=3``, 2026-12-26, 3,027 to 3,274 s of CPU a corner):
+
+  ======  ======  =====  =======  =========  ==========  ============  ============  =======  ======  =========  =========  =============  =============
+  corner  VDD     temp   samples  mean (mV)  sigma (mV)  95 % (mV)     nominal (mV)  p        p^64    VDDL (uA)  VDDH (uA)  expected (uA)  expected (uW)
+  ======  ======  =====  =======  =========  ==========  ============  ============  =======  ======  =========  =========  =============  =============
+  tt      1.20 V  27 C   80       -275.3     25.9        22.4 to 30.7  -271.6        1.5e-19  1.0000  0.294      0.331      0.294          0.294
+  ss      1.08 V  -40 C  80       -344.8     30.1        26.0 to 35.6  -340.6        1.9e-22  1.0000  0.032      0.037      0.032          0.028
+  ff      1.32 V  125 C  80       -152.2     23.6        20.4 to 27.9  -147.6        2.6e-08  1.0000  1.572      1.748      1.572          1.761
+  sf      1.08 V  -40 C  80       -341.3     29.5        25.6 to 35.0  -337.6        8.7e-23  1.0000  0.144      0.160      0.144          0.127
+  fs      1.08 V  125 C  80       -132.7     26.1        22.6 to 30.9  -128.6        8.9e-06  0.9994  0.562      0.637      0.562          0.495
+  ======  ======  =====  =======  =========  ==========  ============  ============  =======  ======  =========  =========  =============  =============
+
+  The worst corner is still fs at 125 C: at sigma's upper end 6 partitions in 10,000 go to VDDH for
+  nothing (p^64 = 0.9994, at least 0.99), which moves the expected cell standby by less than 0.001 uA.
+  The margin read does not see the wider diode (RDU is low in it): the nominal cells' limits are within
+  0.2 mV of the 40-seed table, and the means within 1.5 mV.
 
 Margin model
 ------------

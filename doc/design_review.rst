@@ -223,7 +223,7 @@ specification, is not built yet, and has its fix in the plan.
        rail (58 mV under VDDL and 73 mV under VDDH at tt). The weak_cell bench and the function command's
        window search use the product's pitram_wldrv, and the function command prints the window's width.
        The normal tap moved to D9: guard_band 0.502 and split_normal_read 484.7 mV at ss, the worst
-       corner.
+       corner. With the 0.80 um diode of D1 it moved on to D11.
      - weak_window row (``function`` at every corner in CI, at least 5 mV); ``delay`` at every corner
        (guard_band, split_normal_read); ``read`` at ss on the extracted array (3.02 ns at -40 C, 3.14 ns
        at 125 C, ``signoff sim`` with ``--at temp=-40,125``).
@@ -234,7 +234,8 @@ specification, is not built yet, and has its fix in the plan.
      - A 2.0 um boost pMOS from VDD in pitram_wldrv, gated by a NAND of IN and STRESS; the output pMOS on
        VVDD takes its gate from a NAND of IN and STRESSB, so it is off through the stress.
      - ``make boost`` (margin_read at ss and ff, schematic): the wordline 199.98 and 200.5 mV above the
-       partition rail, 4.00 and 2.86 fC back into VDDL a margin read.
+       partition rail, 4.00 and 2.86 fC back into VDDL a margin read; on the circuit of D1 (three column
+       leaves extracted) 199.94 and 200.44 mV, 2.84 and 1.82 fC.
    * - V3
      - Merging the runs hardly shortens CI on 8 cores, since every ngspice run has one thread and CI's
        floor is the longest single run.
@@ -257,11 +258,13 @@ specification, is not built yet, and has its fix in the plan.
      - 40 pass or fail samples cannot give p^64: 40 of 40 passes still allow a cell failure rate of
        3/40 at 95 %.
      - medium
-     - Each sample's margin-read limit is bisected as a pull-down threshold shift (40 fixed-seed samples
-       a corner), and the mean and sigma give the false-reject probability and p^64.
-     - ``make over-rejection`` (schematic, table in ``doc/design_notes.rst``): limit sigma 26.1 to
-       34.1 mV, p^64 at least 0.9998 (fs, 125 C), the model's expected cell standby within 0.001 uA
-       of all partitions on VDDL.
+     - Each sample's margin-read limit is bisected as a pull-down threshold shift (80 fixed-seed samples
+       a corner since D1, 40 before), and the mean and sigma give the false-reject probability and p^64,
+       with sigma taken at the upper end of its 95 % interval, since a second set of 40 seeds gave
+       17.6 mV at ff and 22.2 mV at ss against 26.1 and 34.1 mV.
+     - ``make over-rejection`` (table in ``doc/design_notes.rst``, circuit of D1): limit sigma 23.6 to
+       30.1 mV (upper ends 27.9 to 35.6 mV), p^64 at least 0.9994 (fs, 125 C), the model's expected
+       cell standby within 0.001 uA of all partitions on VDDL.
    * - F1
      - A pull-down sized at the access width (cell ratio 1 instead of 1.67) still meets the
        specification's read SNM row: 66.9 mV at fs and 71.3 mV at ff against 60 mV (``snm_read``, 40
@@ -296,7 +299,8 @@ specification, is not built yet, and has its fix in the plan.
      - high
      - ``make crossing`` runs every ordered pair among the four corners of the range (60 pairs), takes
        each window from the unfavourable ends of its brackets, and fails at -10 mV or above. The
-       underdrive diode grew from 0.30 to 0.80 um and the normal tap moved from D9 to D11. CROSSWORST
+       underdrive diode grew from 0.30 to 0.80 um and the normal tap moved from D9 to D11. All 60 pairs
+       are below -10 mV, the worst -18.8 mV (tt, 1.32 V and -40 C to 1.08 V and 125 C).
      - ``make crossing`` (table in ``doc/design_notes.rst``, attempt 4); ``delay`` at every corner in CI
        (guard_band, split_normal_read); ``function`` at every corner in CI (weak_window);
        ``make over-rejection`` and ``make boost``.

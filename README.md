@@ -82,9 +82,11 @@ Accesses at the pins before CAL_DONE rises are ignored, and Q keeps the last wor
 until the first read from the pins. A system must therefore wait for CAL_DONE rather than count cycles.
 
 Calibration runs once, at the supply and temperature of the reset, and holds for the whole range: in
-`make crossing` (schematic) a cell that passes the margin read at one condition holds on a long read at
-every other one tried, by at least 15.6 mV of pull-down threshold (ff, calibrated at -40 C and used at
-125 C), in 20 of 20 pairs of 1.08 to 1.32 V and -40 to 125 C. The table is in `doc/design_notes.rst`.
+`make crossing` a cell that passes the margin read at one corner of the range (1.08 or 1.32 V by -40 or
+125 C) holds on a long read at each of the other three, at each of the five processes, by at least
+18.8 mV of pull-down threshold shift (tt, calibrated at 1.32 V and -40 C, used at 1.08 V and 125 C), in
+60 of 60 pairs, against the project's bar of 10 mV. The table is in `doc/design_notes.rst` (attempt 4).
+The wordline driver and the cell are schematic there, and the column leaves their extractions.
 
 ## Results
 

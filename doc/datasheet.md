@@ -165,23 +165,27 @@ cycles at all five corners, put partition 1 alone on VDDH, and read every word r
 Calibration runs once, at the supply and temperature of the reset, and its decision holds over the whole
 range. Every normal read underdrives its wordline below the partition's own rail (at tt 58 mV under VDDL
 and 73 mV under VDDH, `weak_cell` bench), while the margin read boosts it to VDD, so the margin read is
-the harder read at any pair of conditions. All figures below are from the schematic.
+the harder read at any pair of conditions. The figures below come from the schematic cell, wordline
+driver and control, with the column leaves as each item says.
 
-- Crossing (`make crossing`): the deepest pull-down threshold shift that passes the margin read at one
-  condition, minus the shallowest that flips a long read at another, for 20 pairs over 1.08 to 1.32 V and
-  -40 to 125 C at the five corners. Every pair is below zero; the closest is -15.6 mV (ff, calibrated at
-  1.32 V and -40 C, used at 125 C), and every other pair is below -29 mV. The table is in
-  `doc/design_notes.rst`.
-- Boost (`make boost`, margin_read bench): the selected wordline reaches 1.080 V at ss and 1.320 V at ff
-  during the stress, 200 mV above the partition rail, and a margin read pushes 4.00 fC (ss) and 2.86 fC
-  (ff) back into VDDL through its driver.
-- Cold calibration (`make cold-calibration`, whole macro at ff, 1.32 V, -40 C, extracted array): a weak
+- Crossing (`make crossing`, the four column leaves extracted): the shallowest pull-down threshold shift that the margin read rejects at
+  one corner of the range (1.08 or 1.32 V by -40 or 125 C), minus the deepest that holds a long read at
+  another, for all 60 ordered pairs of those corners at the five processes. Every pair is below -10 mV;
+  the closest is -18.8 mV (tt, calibrated at 1.32 V and -40 C, used at 1.08 V and 125 C), and that
+  diagonal is -18.8 to -24.0 mV at the five processes. The table is in `doc/design_notes.rst`.
+- Boost (`make boost`, margin_read bench, the precharge, write driver and output latch extracted): the
+  selected wordline reaches 1.080 V at ss and 1.320 V at ff during the stress, 200 mV above the
+  partition rail, and a margin read pushes 2.84 fC (ss) and 1.82 fC (ff) back into VDDL through its
+  driver.
+- Cold calibration (`make cold-calibration`, whole macro at ff, 1.32 V, -40 C, extracted array, on the
+  circuit before the 0.80 um diode and the D11 tap; not rerun since): a weak
   cell that holds on a normal read at -40 C but flips on one at 125 C fails the margin read, its
   partition ends on VDDH, and every read afterwards is right.
-- Over-rejection (`make over-rejection`, 40 fixed-seed mismatch samples a corner): a nominal cell is
-  rejected with probability at most 3.0e-6 (fs, 1.08 V, 125 C), so at least 99.98 % of partitions stay on
-  VDDL, and the model's expected cell standby moves by less than 0.001 uA. At the other corners the
-  probability is 2.1e-9 (ff, 125 C) or below 1e-20. Table in `doc/design_notes.rst`.
+- Over-rejection (`make over-rejection`, 80 fixed-seed mismatch samples a corner, sigma at the upper
+  end of its 95 % interval): a nominal cell is rejected with probability at most 8.9e-6 (fs, 1.08 V,
+  125 C), so at least 99.94 % of partitions stay on VDDL, and the model's expected cell standby moves by
+  less than 0.001 uA. At the other corners the probability is 2.6e-8 (ff, 125 C) or below 1e-18. Table
+  in `doc/design_notes.rst`.
 - What it costs: the underdrive and the later normal tap (D9) slow a read; at ss on the extracted array
   the read bench gives 3.02 ns at -40 C and 3.14 ns at 125 C (`signoff sim ... read --corner ss --at
   temp=-40,125`). Power at tt rose from 0.328 to 0.333 mW (power bench).
