@@ -151,6 +151,14 @@ Whole macro
   with ``make setup`` (the packages of ``requirements.txt``, the engine, the drawn array), and ``.ci/run``
   goes through the same target.
 
+- **Slower whole-macro runs with the drawn column.** In the clean-clone ``.ci/run`` of commit 7036d66
+  (array, precharge, write driver and output latch extracted) the five function runs took 4,680 to
+  5,281 s of CPU, 3.64 to 4.11 s a simulated ns, against 3,606 to 4,081 s with the column leaves as
+  schematic (commit c40a864), with about as many Newton iterations (158,313 against 157,441 at tt). The
+  whole ``.ci/run`` took 6,643 s (111 minutes), over the aim of 100 minutes on 8 cores. The block configurations (the
+  array and the four leaves) run after the macro's, while three of the eight cores stand mostly idle
+  beside the five function runs; running them beside it is the next step, not yet tried.
+
 Power row
 ---------
 

@@ -62,7 +62,8 @@ before precharge is released and is driven to VDD rather than to the partition's
 so the cell is read-stressed harder than in any normal read, with its bitlines held at VDD. The sense
 amplifier is then strobed from the short tap with a designed offset against the expected bit (50.75 mV at
 ss to 145.25 mV at ff). Every normal read underdrives its wordline below the partition's own rail (at tt
-58 mV under VDDL and 73 mV under VDDH), and is strobed from the normal tap, where it integrates at least
+104 mV under VDDL and 120 mV under VDDH, `weak_cell` bench), and is strobed from the normal tap (D11),
+where it integrates at least
 0.45 of a margin read's split (guard_band). A cell that passes calibration at any supply and temperature
 of the range therefore holds on a normal read at any other (`make crossing`, below). A
 partition with any failing bit moves to VDDH and gets its last pattern rewritten there. CAL_DONE then
@@ -91,13 +92,15 @@ The wordline driver and the cell are schematic there, and the column leaves thei
 ## Results
 
 Figures come from ngspice 45 with the kit's PSP models. The bitcell, column and control benches simulate
-schematics (with the kit's junction areas and estimated wire loads). The read, standby, power and function
-benches simulate the drawn array's capacitance-only extraction with the periphery as schematic, and are
-marked "extracted array" below. The run that made each figure is named beside it, as `signoff sim
-signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit c40a864
-(5,004 s on 8 cores). Only `signoff run`, whose last line reads SIGNOFF PASS, signs a design off. That run
-ended SIGNOFF PASS for the macro and for the drawn array. One item of our own stays open in
-`signoff/pending`, which no signoff row judges: the run-time bar.
+schematics (with the kit's junction areas and estimated wire loads). The read, standby, power, delay and
+function benches simulate the capacitance-only extractions of the drawn array and of the drawn precharge,
+write driver and output latch, with the rest of the periphery (the sense amplifier among it) as schematic,
+and are marked "extracted" below. The run that made each figure is named beside it, as `signoff sim
+signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 7036d66
+(6,643 s on 8 cores), from which the table's figures come unless it names another run. Only `signoff
+run`, whose last line reads SIGNOFF PASS, signs a design off. That run ended SIGNOFF PASS for the macro, the drawn array and each of the four drawn column leaves. Two items of our own stay open in
+`signoff/pending`, which no signoff row judges: the run-time bar (out of reach after four attempts) and
+the drawn sense amplifier's extraction in the macro's benches.
 
 The function bench is one whole-macro run a corner. It finds the corner's weak-cell window, plants the
 window's middle in the cell at row 6, column 4, and runs reset, calibration, 16 reads of the last
@@ -105,27 +108,27 @@ calibration pattern, 16 writes of address-unique words and 16 reads.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
-| words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
-| calibration length (function.cal_cycles) | at most 80 | 78 | 78 at all five | `function` (extracted array) |
-| partitions on the wrong rail (function.rail_errors) | 0 | 0 (VVDD1 at 1199.9 mV, the others at 1000.0 mV) | 0 at all five | `function` (extracted array) |
-| words wrong right after calibration (function.read_errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
-| weak cell's bit after the last read of its word differs from the written 0 (function.weak_bit_errors) | 0 | 0 | 0 at all five | `function` (extracted array) |
-| weak-cell window, middle shift of the pull-down threshold (function.dvt_mv, function.window_mv) | project row, at least 5 mV wide | -460.2 to -431.2 mV, -445.7 mV | 18.0 mV wide at ff (-312.5 to -294.5 mV) | `function` (schematic bitcell) |
-| read access in the function bench, clock to Q (function.t_access_ns) | | 1.90 ns | 2.93 ns (ss); 1.52 ns at ff | `function` (extracted array) |
-| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.14 ns (ss, 125 C); 3.02 ns at -40 C | `read --corner ss` (extracted array) |
+| words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array and column leaves) |
+| calibration length (function.cal_cycles) | at most 80 | 78 | 78 at all five | `function` (extracted array and column leaves) |
+| partitions on the wrong rail (function.rail_errors) | 0 | 0 (VVDD1 at 1199.8 mV, the others at 1000.0 mV) | 0 at all five | `function` (extracted array and column leaves) |
+| words wrong right after calibration (function.read_errors) | 0 | 0 | 0 at all five | `function` (extracted array and column leaves) |
+| weak cell's bit after the last read of its word differs from the written 0 (function.weak_bit_errors) | 0 | 0 | 0 at all five | `function` (extracted array and column leaves) |
+| weak-cell window, middle shift of the pull-down threshold (function.dvt_mv, function.window_mv) | project row, at least 5 mV wide | -484.4 to -457.0 mV, -470.7 mV | 15.6 mV wide at ff (-336.7 to -321.1 mV) | `function` (schematic bitcell and wordline driver) |
+| read access in the function bench, clock to Q (function.t_access_ns) | | 2.03 ns | 3.09 ns (ss); 1.60 ns at ff | `function` (extracted array and column leaves) |
+| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.34 ns (ss, 125 C); 3.20 ns at -40 C | `read --corner ss` (extracted array and column leaves) |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` (schematic) |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` (schematic) |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` (schematic) |
-| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 16.3 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array, routed engine) |
-| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.333 mW, of which 2.6 uW the routed engine | | `power --corner tt` (extracted array, routed engine) |
-| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 874.4 mV | 484.7 mV (ss) | `delay` (schematic) |
-| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.783 | 0.502 (ss) | `delay` (schematic) |
-| extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` (schematic) |
-| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1117.3 mV | 925.0 mV (sf) | `delay` (schematic) |
+| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 16.5 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array and column leaves, routed engine) |
+| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.341 mW, of which 3.2 uW the routed engine | | `power --corner tt` (extracted array and column leaves, routed engine) |
+| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 858.9 mV | 450.4 mV (ss) | `delay` (column leaves extracted) |
+| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.782 | 0.475 (ss) | `delay` (column leaves extracted) |
+| extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` (column leaves extracted) |
+| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1097.8 mV | 903.6 mV (sf) | `delay` (column leaves extracted) |
 | designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` (schematic) |
 | sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` (schematic) |
 | margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (schematic; tt in CI; the other four corners as `signoff sim` on commit d9783c3, the same circuit) |
-| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 1024.7 ps (ss, -40 C, nominal); before the guard band 870.1 ps worst of 39 mismatch runs (ss, 125 C, sample 9) | `read --corner ss`; `signoff sim signoff/pitram.toml read --corner ss --samples 20 --at temp=-40,125`, as `make read-mismatch` (extracted array, sample 14 at -40 C stopped, see `doc/design_notes.rst`) |
+| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 969.1 ps (ss, 125 C, nominal), 1073.6 ps at -40 C; 994.7 ps worst of 20 mismatch samples at -40 C | `read --corner ss` (extracted array and column leaves); `make read-mismatch` (20 of 20 samples ran, with the sense amplifier's extraction as well, see `doc/design_notes.rst`) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` (RTL in Icarus) |
 | margin model against the transistors, mean read SNM at the held-out 0.88 V (model.read_snm_err_mv) | at most 10 mV | 0.27 mV | 1.19 mV (ss) | `model` (model fitted to schematic sweeps) |
 | model's read SNM at 0.88 V, mean - 3 sigma (model.read_snm_3sigma_mv) | project row, at least 70 mV | 145.4 mV | 94.8 mV (fs) | `model` (model fitted to schematic sweeps) |
@@ -149,9 +152,9 @@ conditions is closed by a boosted margin read and an underdriven normal read (th
 
 ![Partition rails and CAL_DONE in the function bench at tt](doc/calibration.png)
 
-The plot is made by `make plots` (`doc/plot_calibration.py`) from the raw file of `make` on a clean clone
-of commit 8b48188 (function bench at tt, extracted array, the 1 ns largest step, whose figures at tt match
-the run in the table). The weak cell sits in row 6, so partition 1 fails its margin reads and moves to
+The plot is made by `doc/plot_calibration.py` (as `make plots` does from the raw file of `make`) from the
+raw file of the function run at tt in the clean-clone `.ci/run` of commit 7036d66 (extracted array,
+precharge, write driver and output latch), the run in the table. The weak cell sits in row 6, so partition 1 fails its margin reads and moves to
 VDDH at about 405 ns, while the other three stay on VDDL. CAL_DONE rises after 78 cycles, and the pins
 then read, write and read the array.
 
@@ -167,6 +170,7 @@ beside it must fail there.
 | `cell_ratio.patch` | the pull-down sized at the access width (cell ratio 1) | read_snm_target and model_read_snm_target (fs) |
 | `engine_partition_bits.patch` | the engine takes a failing read's partition from the row bits | logic_bench |
 | `layout_vvdd_strap.patch` | one VVDD strap shorted to VDD in the drawn array | LVS (`signoff/pitram_array.toml`) |
+| `sa_drain_wiring.patch` | one input device of the drawn sense amplifier with an extra Metal3 finger on its drain | sa_offset_drawn (`signoff/pitram_sa.toml`) |
 
 The cell-ratio slip still meets the specification's read SNM floor (66.9 mV at fs against 60 mV), so the
 project holds read SNM at 70 mV on the transistors and on the model's prediction, 10 mV above the floor,
@@ -233,7 +237,7 @@ a slice switches in every access (0.341 mW with its schematic). It stands in `si
 ## Building and testing
 
 ```
-make            # set-up, then the whole macro at tt (about 75 minutes on one core) with its results
+make            # set-up, then the whole macro at tt (about 90 minutes on one core) with its results
 make test       # set-up, pytest, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
@@ -265,19 +269,29 @@ and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make
 The function bench is the costly unit, one whole-macro transient of 1,285 ns a corner on one ngspice
 thread, and signoff runs one job a core, so the five runs start together and the rest of CI fits beside
 them. The function command prints its own wall and CPU seconds, the CPU per simulated ns and ngspice's
-counts from `rusage all`. From the clean-clone `.ci/run` of commit c40a864 (8 cores):
+counts from `rusage all`. From the clean-clone `.ci/run` of commit 7036d66 (8 cores; extracted array,
+precharge, write driver and output latch):
 
 | corner | wall | CPU | CPU a simulated ns | accepted / rejected points | Newton iterations |
 |---|---|---|---|---|---|
-| tt | 3,980 s | 3,930 s | 3.06 s | 30,507 / 10,989 | 157,441 |
-| ss | 4,139 s | 4,081 s | 3.18 s | 30,428 / 11,255 | 162,562 |
-| ff | 3,871 s | 3,819 s | 2.97 s | 30,826 / 10,477 | 152,537 |
-| sf | 3,995 s | 3,942 s | 3.07 s | 30,151 / 10,821 | 158,378 |
-| fs | 3,658 s | 3,606 s | 2.81 s | 27,830 / 9,450 | 142,796 |
+| tt | 5,209 s | 5,078 s | 3.95 s | 30,752 / 10,944 | 158,313 |
+| ss | 5,412 s | 5,281 s | 4.11 s | 30,467 / 11,513 | 163,450 |
+| ff | 5,082 s | 4,949 s | 3.85 s | 31,027 / 10,708 | 154,381 |
+| sf | 5,225 s | 5,099 s | 3.97 s | 30,336 / 10,916 | 159,366 |
+| fs | 4,797 s | 4,680 s | 3.64 s | 28,131 / 9,760 | 144,885 |
 
-The five runs took 19,378 s of CPU. The whole `.ci/run` took 5,004 s and 25,553 s of CPU: set-up, the ss
-run, then the planted faults that signoff runs after the rows side by side (751 s) and the drawn array's
-configuration. The model bench takes about 152 s of CPU a corner beside the function runs. The
+The five runs took 25,087 s of CPU. They needed about as many Newton iterations as the runs of commit
+c40a864 with every column leaf as schematic (157,441 at tt), but 29 % more CPU at tt (3,930 s there), so
+the extracted leaves cost time in each iteration, not more iterations; why each iteration costs that much
+more was not measured. The whole `.ci/run` took 6,643 s (111 minutes), over the aim of 100 minutes
+and inside CI's 120: set-up, the ss run, the macro's planted faults, then the configurations of the
+drawn array and of the four column leaves one after the other (about 8 minutes). Running those
+configurations beside the macro's, where three cores stand mostly idle, is the next step.
+
+The clean-clone `.ci/run` of commit c40a864, before the diagonal and the drawn column, ran the five at
+2.81 to 3.18 s a simulated ns in 19,378 s of CPU. That whole `.ci/run` took 5,004 s and 25,553 s of CPU:
+set-up, the ss run, then the planted faults that signoff runs after the rows side by side (751 s) and the
+drawn array's configuration. The model bench takes about 152 s of CPU a corner beside the function runs. The
 clean-clone `.ci/run` of commit 7f02eb9, before the guard band, took 5,016 s and 26,063 s of CPU, its
 function runs 2.81 to 3.22 s of CPU a simulated ns.
 The clean-clone `.ci/run` of commit 9be5071, before the model and the flow, took 4,736 s with the same
