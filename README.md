@@ -108,32 +108,36 @@ calibration pattern, 16 writes of address-unique words and 16 reads.
 
 | figure | limit | tt | worst corner | run |
 |---|---|---|---|---|
-| words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array and column leaves) |
-| calibration length (function.cal_cycles) | at most 80 | 78 | 78 at all five | `function` (extracted array and column leaves) |
-| partitions on the wrong rail (function.rail_errors) | 0 | 0 (VVDD1 at 1199.8 mV, the others at 1000.0 mV) | 0 at all five | `function` (extracted array and column leaves) |
-| words wrong right after calibration (function.read_errors) | 0 | 0 | 0 at all five | `function` (extracted array and column leaves) |
-| weak cell's bit after the last read of its word differs from the written 0 (function.weak_bit_errors) | 0 | 0 | 0 at all five | `function` (extracted array and column leaves) |
+| words wrong after calibration, write and read (function.errors) | 0 | 0 | 0 at all five | `function` (extracted array, precharge, write driver and output latch) |
+| calibration length (function.cal_cycles) | at most 80 | 78 | 78 at all five | `function` (extracted array, precharge, write driver and output latch) |
+| partitions on the wrong rail (function.rail_errors) | 0 | 0 (VVDD1 at 1199.8 mV, the others at 1000.0 mV) | 0 at all five | `function` (extracted array, precharge, write driver and output latch) |
+| words wrong right after calibration (function.read_errors) | 0 | 0 | 0 at all five | `function` (extracted array, precharge, write driver and output latch) |
+| weak cell's bit after the last read of its word differs from the written 0 (function.weak_bit_errors) | 0 | 0 | 0 at all five | `function` (extracted array, precharge, write driver and output latch) |
 | weak-cell window, middle shift of the pull-down threshold (function.dvt_mv, function.window_mv) | project row, at least 5 mV wide | -484.4 to -457.0 mV, -470.7 mV | 15.6 mV wide at ff (-336.7 to -321.1 mV) | `function` (schematic bitcell and wordline driver) |
-| read access in the function bench, clock to Q (function.t_access_ns) | | 2.03 ns | 3.09 ns (ss); 1.60 ns at ff | `function` (extracted array and column leaves) |
-| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.34 ns (ss, 125 C); 3.20 ns at -40 C | `read --corner ss` (extracted array and column leaves) |
+| read access in the function bench, clock to Q (function.t_access_ns) | | 2.03 ns | 3.09 ns (ss); 1.60 ns at ff | `function` (extracted array, precharge, write driver and output latch) |
+| read access, clock to Q (read.t_access_ns) | at most 5 ns (stretch 3.5) | | 3.34 ns (ss, 125 C); 3.20 ns at -40 C | `read --corner ss` (extracted array, precharge, write driver and output latch) |
 | read SNM on VDDL, mean - 3 sigma of 40 (snm_read.snm_mv) | at least 60 mV | 145.6 mV | 94.5 mV (fs) | `snm_read` (schematic) |
 | hold SNM on VDDL, mean - 3 sigma of 40 (snm_hold.snm_mv) | at least 150 mV | 340.8 mV | 282.3 mV (fs) | `snm_hold` (schematic) |
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` (schematic) |
-| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 16.5 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array and column leaves, routed engine) |
-| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.341 mW, of which 3.2 uW the routed engine | | `power --corner tt` (extracted array and column leaves, routed engine) |
-| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 858.9 mV | 450.4 mV (ss) | `delay` (column leaves extracted) |
-| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.782 | 0.475 (ss) | `delay` (column leaves extracted) |
-| extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` (column leaves extracted) |
-| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1097.8 mV | 903.6 mV (sf) | `delay` (column leaves extracted) |
+| standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 16.5 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array, precharge, write driver and output latch, routed engine) |
+| power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.341 mW, of which 3.2 uW the routed engine | | `power --corner tt` (extracted array, precharge, write driver and output latch, schematic sense amplifier, routed engine) |
+| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 858.9 mV | 450.4 mV (ss) | `delay` (precharge, write driver and output latch extracted) |
+| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.782 | 0.475 (ss) | `delay` (precharge, write driver and output latch extracted) |
+| extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` (precharge, write driver and output latch extracted) |
+| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1097.8 mV | 903.6 mV (sf) | `delay` (precharge, write driver and output latch extracted) |
 | designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` (schematic) |
 | sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` (schematic) |
 | margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (schematic; tt in CI; the other four corners as `signoff sim` on commit d9783c3, the same circuit) |
-| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 969.1 ps (ss, 125 C, nominal), 1073.6 ps at -40 C; 994.7 ps worst of 20 mismatch samples at -40 C | `read --corner ss` (extracted array and column leaves); `make read-mismatch` (20 of 20 samples ran, with the sense amplifier's extraction as well, see `doc/design_notes.rst`) |
+| latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 969.1 ps (ss, 125 C, nominal), 1073.6 ps at -40 C; 994.7 ps worst of 20 mismatch samples at -40 C | `read --corner ss` (extracted array, precharge, write driver and output latch); `make read-mismatch` (20 of 20 samples ran, with the sense amplifier's extraction as well, see `doc/design_notes.rst`) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` (RTL in Icarus) |
 | margin model against the transistors, mean read SNM at the held-out 0.88 V (model.read_snm_err_mv) | at most 10 mV | 0.27 mV | 1.19 mV (ss) | `model` (model fitted to schematic sweeps) |
 | model's read SNM at 0.88 V, mean - 3 sigma (model.read_snm_3sigma_mv) | project row, at least 70 mV | 145.4 mV | 94.8 mV (fs) | `model` (model fitted to schematic sweeps) |
 | routed engine: setup slack, hold slack, DRC markers (flow) | at least 0, at least 0, 0 | | 2.64 ns (slow), 0.077 ns (fast), 0 | `flow` on `make flow` (routed engine) |
 | drawn array alone: standby, rail error (array_standby, array_rails) | at most 2 uA, 10 mV | 0.0058 uA, 0.0001 mV | 1.30 uA, 0.011 mV (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
+
+The power figure is for alternating writes and reads in which each address-unique word is read back at
+the next edge, over addresses stepping by five through all four partitions, with every partition on VDDL
+and the sense amplifier as its schematic. With every bit toggling on each access the power row is missed.
 
 The corners are those of `signoff/pitram.limits.toml`: tt (1.2 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V,
 125 C), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The engine's share of power and standby current comes

@@ -8,8 +8,8 @@ VDDL. After reset, a calibration engine margin-tests every partition on VDDL and
 every cell passes, so a partition with a weak cell runs on VDDH and the others save power on VDDL.
 
 Every figure below names the run that made it and says whether it comes from a schematic, the
-extraction of the drawn array and column leaves (with the rest of the periphery as schematic), the margin
-model or the routed engine. All
+extraction of the drawn array, precharge, write driver and output latch (with the rest of the periphery,
+the sense amplifier among it, as schematic), the margin model or the routed engine. All
 simulations are ngspice 45 with the kit's PSP models.
 
 ## Operating conditions
@@ -132,11 +132,15 @@ since. Access grew by 4.0 % at ss and 19 % at ff from -40 to 125 C there. The sp
 | `margin_full_split` (project) | OUT - OUTB with the cell's sign, 0.95 ns after SAE, margin read of a full split on floating 4.5 fF bitlines, both DEXP | at least 0.1 V | 0.92 V | 0.92 V | tt sample 9 | schematic |
 <!-- rows end -->
 
+The power figure is for alternating writes and reads in which each address-unique word is read back at the
+next edge, over addresses stepping by five through all four partitions, with every partition on VDDL and the
+sense amplifier as its schematic. With every bit toggling on each access the power row is missed.
+
 The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C), ff (1.32 V, 125 C), sf (1.08 V, -40 C) and fs
 (1.08 V, 125 C). Rows marked "project" are our own design rows, and stretch rows gate nothing. The read
 SNM, hold SNM and write margin rows are mean - 3 sigma of 40 fixed-seed mismatch samples on the schematic
-bitcell. "Extracted array" means the drawn array's capacitance-only extraction with the periphery as
-schematic.
+bitcell. "Extracted array" means the capacitance-only extraction of the drawn array, precharge, write
+driver and output latch, with the rest of the periphery, the sense amplifier among it, as schematic.
 
 ## Calibration
 
@@ -260,7 +264,7 @@ capacitance-only extraction at tt, ss and ff:
 
 The sense amplifier's input pair, latch pairs, skew and reset devices are mirror images about the
 column's centre line, with dummy gates at the ends of each finger row. The macro's benches simulate the
-extraction of every drawn leaf.
+extraction of every drawn leaf but the sense amplifier, which stands as its schematic (Open items).
 
 | block | area | per bit | source |
 |---|---|---|---|
