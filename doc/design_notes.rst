@@ -158,6 +158,13 @@ Whole macro
   whole ``.ci/run`` took 6,643 s (111 minutes), over the aim of 100 minutes on 8 cores. The block configurations (the
   array and the four leaves) run after the macro's, while three of the eight cores stand mostly idle
   beside the five function runs; running them beside it is the next step, not yet tried.
+- **CI over its limit on the same circuit.** The clean-clone ``.ci/run`` of commit e59ea2e, whose circuit
+  and benches are those of 7036d66, exited 0 with SIGNOFF PASS for every configuration, but took about
+  7,260 s (121 minutes, from the clone to the exit code), over CI's 120. The five function runs took
+  5,207 (fs) to 5,721 s (ss) of wall time, 4.05 to 4.45 s of CPU a simulated ns (4.26 at tt against
+  3.95), the macro's rows 5,739 s and its planted faults 1,086 s. The circuit did not change; the same
+  runs took about 8 % more CPU on this machine, for a reason not measured. The fix is the one above,
+  the block configurations beside the macro's, not yet made.
 
 Power row
 ---------
