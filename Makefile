@@ -1,10 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 # Five whole-macro runs of over an hour set the run time, one ngspice thread each. With more jobs than
-# cores every one of them slows, so signoff gets one job a core.
+# cores every one of them slows, so the two signoff runs of make signoff share one job a core.
 JOBS ?= $(shell nproc)
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MACRO_CONFIG := signoff/pitram.toml
+BLOCK_CONFIGS := $(filter-out %.limits.toml $(MACRO_CONFIG),$(wildcard signoff/*.toml))
 ENGINE := build/rtl/pitram_cal.vvp
 GATES := build/rtl/pitram_cal_gates.sp
 RTL := rtl/pitram_cal.sv rtl/pitram_cal_cosim.sv
@@ -79,11 +79,28 @@ test: setup pytest signoff
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
+# The macro's run is bound by its slowest whole-macro run, during which only the five function runs and
+# the power run are long: its other benches fit in one job beside them. The block configurations (the
+# array and the four column leaves, about eight minutes on eight cores) take the last core, one after
+# the other, beside the macro's run, and their output is printed when the macro's run has ended. Each
+# run gives its own verdict, and any that fails fails the target.
 signoff: setup layout
-	@for config in $(CONFIGS); do \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+	@mkdir -p build/signoff-logs
+	@rm -f build/signoff-logs/*.log build/signoff-logs/failed
+	@( for config in $(BLOCK_CONFIGS); do \
+		$(SIGNOFF) run $$config -j 1 > build/signoff-logs/$$(basename $$config .toml).log 2>&1 \
+			|| echo $$config >> build/signoff-logs/failed; \
+	done ) & blocks=$$!; \
+	jobs=$$(( $(JOBS) > 2 ? $(JOBS) - 1 : 1 )); \
+	echo "== $(SIGNOFF) run $(MACRO_CONFIG) -j $$jobs, beside the block configurations on one job"; \
+	$(SIGNOFF) run $(MACRO_CONFIG) -j $$jobs; macro=$$?; \
+	wait $$blocks; \
+	for config in $(BLOCK_CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config -j 1"; \
+		cat build/signoff-logs/$$(basename $$config .toml).log || echo "no log for $$config" >> build/signoff-logs/failed; \
+	done; \
+	if [ $$macro -ne 0 ]; then echo "signoff failed: $(MACRO_CONFIG)"; exit 1; fi; \
+	if [ -s build/signoff-logs/failed ]; then echo "signoff failed:"; cat build/signoff-logs/failed; exit 1; fi
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -152,7 +152,10 @@ XSA13 vdd vddl saeg guardr 0 sa13 sab13 vdd 0 pitram_sa
 XSA14 vdd vddl saeg guardr 0 sa14 sab14 vdd 0 pitram_sa
 XSA15 vdd vddl saeg guardr 0 sa15 sab15 vdd 0 pitram_sa
 
-.option method=gear reltol=1e-4 klu
+* Gear at reltol 1e-3 under the 20 ps largest step moved every figure by under 2 % from reltol 1e-4 at
+* all five corners (guard_band at ss 0.4762 against 0.4753) in about 0.7 of the CPU. A 50 ps largest
+* step moved split_normal_mv by 3.9 % at ss, so the step stays (doc/design_notes.rst).
+.option method=gear reltol=1e-3 klu
 .save v(vdd) v(clk) v(pre_n) v(wl) v(saeg) v(done) v(q) v(bl) v(blb) v(out) v(outb) v(wlen) v(guardr) v(vvdd)
 .tran 20p 52n
 

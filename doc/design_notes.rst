@@ -165,6 +165,31 @@ Whole macro
   3.95), the macro's rows 5,739 s and its planted faults 1,086 s. The circuit did not change; the same
   runs took about 8 % more CPU on this machine, for a reason not measured. The fix is the one above,
   the block configurations beside the macro's, not yet made.
+- **Run time of the planted faults.** In that run the faults took 1,086 s after the rows, more than the
+  block configurations (about 310 s). signoff reruns a planted fault's row at every corner with the
+  run's jobs shared among the faults, which at 8 jobs and five faults is one job each, so the five
+  corners of one fault run one after the other. The sense-timing fault reran the delay bench (230 to
+  459 s a corner, 1,083 s in all) and the cell-ratio fault the model bench (216 to 443 s, 1,064 s). Three
+  changes, each measured with ``signoff sim signoff/pitram.toml BENCH --corner C`` on a copy of the tree
+  with the change, 8 to 11 runs on the 8 cores, against the figures of that ``.ci/run``:
+
+  - The delay bench's gear integration went from reltol 1e-4 to 1e-3 under the same 20 ps largest step:
+    145 to 161 s a corner, and 136 to 171 s with the sense-timing fault, against 166 to 242 s. No figure
+    moved by 2 % or more at any corner (t_sae_guard_ps +1.8 % at ff, split_normal_mv +0.9 % at tt), and
+    the tightest row, guard_band at ss, reads 0.4762 against 0.4753 (at least 0.45). The fault is still
+    caught, at 0.155 at ss. A 50 ps largest step halved the time points again but moved split_normal_mv
+    by 3.9 % at ss and the guard_band ratio to 0.4890 there, so it was not taken.
+  - The model bench's butterflies went from a 2 mV to a 4 mV DC step: 122 to 130 s of CPU a corner
+    against 198 s at tt, with every figure within 0.3 mV of the 2 mV run at all five corners
+    (read_snm_3sigma_mv 94.77 against 94.81 at fs). With the cell-ratio fault it reads 67.18 mV at fs,
+    still under the 70 mV target.
+  - ``make signoff`` runs the macro's configuration on 7 jobs and, beside it, the five block
+    configurations one after the other on the eighth. The macro's benches other than the function and
+    power runs took about 4,700 s of one core in all, so on one job beside the six long runs, and on two
+    once the power run has ended, they still end well inside the function runs.
+
+  From these the next ``.ci/run`` should take about 750 s for the faults and none for the block
+  configurations after the macro's.
 
 Power row
 ---------
