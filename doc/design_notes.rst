@@ -188,8 +188,12 @@ Whole macro
     power runs took about 4,700 s of one core in all, so on one job beside the six long runs, and on two
     once the power run has ended, they still end well inside the function runs.
 
-  From these the next ``.ci/run`` should take about 750 s for the faults and none for the block
-  configurations after the macro's.
+  The clean-clone ``.ci/run`` of commit f81c374, which holds these changes, exited 0 with SIGNOFF PASS
+  for every configuration in 6,418 s (107 minutes): set-up 109 s, the macro's rows 5,638 s (the function
+  run at ss 5,619 s, 4.37 s of CPU a simulated ns), its planted faults 670 s. The block configurations
+  took 1,334 s on their one job, inside the rows. Its delay and model figures equal those of the runs
+  above, and every other figure equals that of the run of e59ea2e. The function runs again needed the
+  same time points and iterations as at 7036d66, and 6 % more CPU (26,671 s against 25,087 s).
 
 Power row
 ---------

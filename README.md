@@ -96,8 +96,8 @@ schematics (with the kit's junction areas and estimated wire loads). The read, s
 function benches simulate the capacitance-only extractions of the drawn array and of the drawn precharge,
 write driver and output latch, with the rest of the periphery (the sense amplifier among it) as schematic,
 and are marked "extracted" below. The run that made each figure is named beside it, as `signoff sim
-signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit 7036d66
-(6,643 s on 8 cores), from which the table's figures come unless it names another run. Only `signoff
+signoff/pitram.toml BENCH --corner C`, a make target, or the `.ci/run` on a clean clone of commit f81c374
+(6,418 s on 8 cores), from which the table's figures come unless it names another run. Only `signoff
 run`, whose last line reads SIGNOFF PASS, signs a design off. That run ended SIGNOFF PASS for the macro, the drawn array and each of the four drawn column leaves. Two items of our own stay open in
 `signoff/pending`, which no signoff row judges: the run-time bar (out of reach after four attempts) and
 the drawn sense amplifier's extraction in the macro's benches.
@@ -121,17 +121,17 @@ calibration pattern, 16 writes of address-unique words and 16 reads.
 | write margin, mean - 3 sigma of 40 (write_margin.wm_mv) | at least 100 mV | 291.1 mV (VDDL), 392.1 mV (VDDH) | 147.9 mV (sf, VDDL) | `write_margin` (schematic) |
 | standby current, ff and 125 C (standby.i_standby_ua) | at most 40 uA (stretch 20) | | 16.5 uA, of which 8.3 uA the routed engine | `standby --corner ff` (extracted array, precharge, write driver and output latch, routed engine) |
 | power at 100 MHz (power.p_mw) | at most 0.35 mW | 0.341 mW, of which 3.2 uW the routed engine | | `power --corner tt` (extracted array, precharge, write driver and output latch, schematic sense amplifier, routed engine) |
-| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 858.9 mV | 450.4 mV (ss) | `delay` (precharge, write driver and output latch extracted) |
-| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.782 | 0.475 (ss) | `delay` (precharge, write driver and output latch extracted) |
+| normal-read split through pitram_ctrl (delay.split_normal_mv) | at least 72 mV | 866.4 mV | 452.4 mV (ss) | `delay` (precharge, write driver and output latch extracted) |
+| guard band, normal over margin-read split (delay.normal_guard_ratio) | at least 0.45 | 0.787 | 0.476 (ss) | `delay` (precharge, write driver and output latch extracted) |
 | extra precharge releases (delay.pre_glitches) | 0 | 0 | 0 at all five | `delay` (precharge, write driver and output latch extracted) |
-| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1097.8 mV | 903.6 mV (sf) | `delay` (precharge, write driver and output latch extracted) |
+| margin-read split (delay.split_guard_mv) | goal above the margin offset | 1100.8 mV | 908.1 mV (sf) | `delay` (precharge, write driver and output latch extracted) |
 | designed margin offset (sa_offset.guard_offset_mv) | stretch at most 250 mV | 83.75 mV | 145.25 mV (ff), 50.75 mV (ss) | `sa_offset` (schematic) |
 | sense-amplifier offset sigma, 40 samples (sa_offset.offset_mv) | goal 12 mV | 8.4 mV | | `sa_offset --corner tt` (schematic) |
 | margin read of a full split, firm GUARD, worst of 40 samples (sa_full_split.right_min) | at least 0.1 V | 0.92 V | 0.44 V (ss) | `sa_full_split` (schematic; tt in CI; the other four corners as `signoff sim` on commit d9783c3, the same circuit) |
 | latch decided to precharge back (read.sense_margin_ps) | stretch at least 100 ps | | 969.1 ps (ss, 125 C, nominal), 1073.6 ps at -40 C; 994.7 ps worst of 20 mismatch samples at -40 C | `read --corner ss` (extracted array, precharge, write driver and output latch); `make read-mismatch` (20 of 20 samples ran, with the sense amplifier's extraction as well, see `doc/design_notes.rst`) |
 | engine testbench (logic.failures, logic.unknown_outputs) | 0, 0 | 0, 0 | | `logic` (RTL in Icarus) |
-| margin model against the transistors, mean read SNM at the held-out 0.88 V (model.read_snm_err_mv) | at most 10 mV | 0.27 mV | 1.19 mV (ss) | `model` (model fitted to schematic sweeps) |
-| model's read SNM at 0.88 V, mean - 3 sigma (model.read_snm_3sigma_mv) | project row, at least 70 mV | 145.4 mV | 94.8 mV (fs) | `model` (model fitted to schematic sweeps) |
+| margin model against the transistors, mean read SNM at the held-out 0.88 V (model.read_snm_err_mv) | at most 10 mV | 0.24 mV | 1.20 mV (ss) | `model` (model fitted to schematic sweeps) |
+| model's read SNM at 0.88 V, mean - 3 sigma (model.read_snm_3sigma_mv) | project row, at least 70 mV | 145.3 mV | 94.8 mV (fs) | `model` (model fitted to schematic sweeps) |
 | routed engine: setup slack, hold slack, DRC markers (flow) | at least 0, at least 0, 0 | | 2.64 ns (slow), 0.077 ns (fast), 0 | `flow` on `make flow` (routed engine) |
 | drawn array alone: standby, rail error (array_standby, array_rails) | at most 2 uA, 10 mV | 0.0058 uA, 0.0001 mV | 1.30 uA, 0.011 mV (ff) | `signoff run signoff/pitram_array.toml` (extracted) |
 
@@ -273,29 +273,34 @@ and `.ci/run` installs `make` and pip, checks the tools and calls it. Other make
 The function bench is the costly unit, one whole-macro transient of 1,285 ns a corner on one ngspice
 thread, and signoff runs one job a core, so the five runs start together and the rest of CI fits beside
 them. The function command prints its own wall and CPU seconds, the CPU per simulated ns and ngspice's
-counts from `rusage all`. From the clean-clone `.ci/run` of commit 7036d66 (8 cores; extracted array,
+counts from `rusage all`. From the clean-clone `.ci/run` of commit f81c374 (8 cores; extracted array,
 precharge, write driver and output latch):
 
 | corner | wall | CPU | CPU a simulated ns | accepted / rejected points | Newton iterations |
 |---|---|---|---|---|---|
-| tt | 5,209 s | 5,078 s | 3.95 s | 30,752 / 10,944 | 158,313 |
-| ss | 5,412 s | 5,281 s | 4.11 s | 30,467 / 11,513 | 163,450 |
-| ff | 5,082 s | 4,949 s | 3.85 s | 31,027 / 10,708 | 154,381 |
-| sf | 5,225 s | 5,099 s | 3.97 s | 30,336 / 10,916 | 159,366 |
-| fs | 4,797 s | 4,680 s | 3.64 s | 28,131 / 9,760 | 144,885 |
+| tt | 5,442 s | 5,436 s | 4.23 s | 30,752 / 10,944 | 158,313 |
+| ss | 5,619 s | 5,612 s | 4.37 s | 30,467 / 11,513 | 163,450 |
+| ff | 5,265 s | 5,259 s | 4.09 s | 31,027 / 10,708 | 154,381 |
+| sf | 5,411 s | 5,403 s | 4.21 s | 30,336 / 10,916 | 159,366 |
+| fs | 4,969 s | 4,961 s | 3.86 s | 28,131 / 9,760 | 144,885 |
 
-The five runs took 25,087 s of CPU. They needed about as many Newton iterations as the runs of commit
+The five runs took 26,671 s of CPU. The same runs of commit 7036d66, on the same circuit and deck, had
+the same time points and iterations and took 25,087 s, so the same work costs some 6 % more CPU from
+one run to another on this machine. They needed about as many Newton iterations as the runs of commit
 c40a864 with every column leaf as schematic (157,441 at tt), but 29 % more CPU at tt (3,930 s there), so
 the extracted leaves cost time in each iteration, not more iterations; why each iteration costs that much
-more was not measured. The whole `.ci/run` took 6,643 s (111 minutes), over the aim of 100 minutes
-and inside CI's 120: set-up, the ss run, the macro's planted faults, then the configurations of the
-drawn array and of the four column leaves one after the other (about 8 minutes). Running those
-configurations beside the macro's, where three cores stand mostly idle, is the next step.
+more was not measured. The whole `.ci/run` took 6,418 s (107 minutes), over the aim of 100 minutes
+and inside CI's 120: set-up (109 s), the macro's rows (5,638 s, set by the ss run) and its planted
+faults (670 s). `make signoff` runs the macro's configuration on 7 jobs and the configurations of the
+drawn array and of the four column leaves one after the other on the eighth, beside it; they took
+1,334 s there. The clean-clone `.ci/run` of commit e59ea2e, the same circuit with those configurations
+after the macro's, the delay bench at reltol 1e-4 and the model bench at a 2 mV step, took about
+7,260 s, over CI's 120 minutes (`doc/design_notes.rst`, whole macro).
 
 The clean-clone `.ci/run` of commit c40a864, before the diagonal and the drawn column, ran the five at
 2.81 to 3.18 s a simulated ns in 19,378 s of CPU. That whole `.ci/run` took 5,004 s and 25,553 s of CPU:
 set-up, the ss run, then the planted faults that signoff runs after the rows side by side (751 s) and the
-drawn array's configuration. The model bench takes about 152 s of CPU a corner beside the function runs. The
+drawn array's configuration. The model bench took about 152 s of CPU a corner beside the function runs. The
 clean-clone `.ci/run` of commit 7f02eb9, before the guard band, took 5,016 s and 26,063 s of CPU, its
 function runs 2.81 to 3.22 s of CPU a simulated ns.
 The clean-clone `.ci/run` of commit 9be5071, before the model and the flow, took 4,736 s with the same
