@@ -81,8 +81,8 @@ pytest: $(PACKAGES)
 
 # The macro's run is bound by its slowest whole-macro run, during which only the five function runs and
 # the power run are long: its other benches fit in one job beside them. The block configurations (the
-# array and the four column leaves, about eight minutes on eight cores) take the last core, one after
-# the other, beside the macro's run, and their output is printed when the macro's run has ended. Each
+# array and the four column leaves, about 22 minutes on one job) take the last core, one after the
+# other, beside the macro's run, and their output is printed when the macro's run has ended. Each
 # run gives its own verdict, and any that fails fails the target.
 signoff: setup layout
 	@mkdir -p build/signoff-logs

@@ -24,7 +24,7 @@ RFQB fqb xdut.qb 1T
 .control
 set rails = ( 0.75 0.85 0.88 0.95 1.05 1.15 1.25 1.35 )
 set temps = ( -40 27 125 )
-* A 4 mV step moved every figure of the model bench by at most 0.3 mV from the 2 mV step at all five
+* A 4 mV step moved every SNM figure of the model bench by at most 0.3 mV from the 2 mV step at all five
 * corners, in about 0.6 of the CPU (doc/design_notes.rst, run time of the planted faults).
 set step = 4m
 
