@@ -194,6 +194,11 @@ Whole macro
   took 1,334 s on their one job, inside the rows. Its delay and model figures equal those of the runs
   above, and every other figure equals that of the run of e59ea2e. The function runs again needed the
   same time points and iterations as at 7036d66, and 6 % more CPU (26,671 s against 25,087 s).
+  The clean-clone ``.ci/run`` of commit 6e9cc1e, which changes documents only, gave the same figures and
+  SIGNOFF PASS for every configuration in 6,761 s (113 minutes): set-up 139 s, rows 5,978 s (the function
+  run at ss 5,954 s, 4.63 s of CPU a simulated ns), faults 650 s. The same work took 6 % more CPU than in
+  the run before it, so the 439 s (6 %) left there under CI's 120 minutes is about one such swing. The
+  whole-macro run at ss sets it, and the faults and the block configurations no longer add much.
 
 Power row
 ---------

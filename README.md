@@ -295,7 +295,9 @@ faults (670 s). `make signoff` runs the macro's configuration on 7 jobs and the 
 drawn array and of the four column leaves one after the other on the eighth, beside it; they took
 1,334 s there. The clean-clone `.ci/run` of commit e59ea2e, the same circuit with those configurations
 after the macro's, the delay bench at reltol 1e-4 and the model bench at a 2 mV step, took about
-7,260 s, over CI's 120 minutes (`doc/design_notes.rst`, whole macro).
+7,260 s, over CI's 120 minutes (`doc/design_notes.rst`, whole macro). The clean-clone `.ci/run` of
+commit 6e9cc1e, with the same benches, figures and iterations, took 6,761 s (113 minutes), its function
+runs 4.08 to 4.63 s of CPU a simulated ns: the same work varies by about 6 % in CPU from run to run here.
 
 The clean-clone `.ci/run` of commit c40a864, before the diagonal and the drawn column, ran the five at
 2.81 to 3.18 s a simulated ns in 19,378 s of CPU. That whole `.ci/run` took 5,004 s and 25,553 s of CPU:
