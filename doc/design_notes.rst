@@ -181,8 +181,8 @@ Whole macro
     by 3.9 % at ss and the guard_band ratio to 0.4890 there, so it was not taken.
   - The model bench's butterflies went from a 2 mV to a 4 mV DC step: 122 to 130 s of CPU a corner
     against 198 s at tt, with every SNM figure within 0.3 mV of the 2 mV run at all five corners
-    (read_snm_3sigma_mv 94.77 against 94.81 at fs) and the leakage figures unchanged. With the cell-ratio fault it reads 67.18 mV at fs,
-    still under the 70 mV target.
+    (read_snm_3sigma_mv 94.77 against 94.81 at fs) and the leakage figures unchanged. With the
+    cell-ratio fault it reads 67.18 mV at fs, still under the 70 mV target.
   - ``make signoff`` runs the macro's configuration on 7 jobs and, beside it, the five block
     configurations one after the other on the eighth. The macro's benches other than the function and
     power runs took about 4,700 s of one core in all, so on one job beside the six long runs, and on two
